@@ -8,7 +8,12 @@ CELLS = ota cmfb bias tg_sig tg_lvt clkgen capint1 capint2
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist synthesis schematics stimulus filter check test signoff clean
+LOCKED_CORNERS = tt,ss_cold,ss_hot,ff_hot
+CROSSINGS = ff_cold,ff_hot_low,ss_rc_low,ff_rc_high
+BLOCK_BENCHES = clkgen ota_ac ota_step tg_ron
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all netlist synthesis schematics stimulus filter layout blocks crossings check test signoff clean
 
 all: synthesis netlist filter
 
@@ -42,13 +47,32 @@ filter: netlist
 	signoff sim signoff/kelbiq.toml tone --corner tt --samples 0
 	signoff sim signoff/kelbiq.toml sweep --corner tt --samples 0
 
+# LAYOUT
+layout: build/layout/int1.gds
+
+build/layout/int1.gds: layout/int1.tcl $(wildcard layout/parts/*.tcl)
+	mkdir -p build/layout
+	$(MAGIC) layout/int1.tcl > build/layout/int1.log 2>&1 || (tail -20 build/layout/int1.log; exit 1)
+	test -s $@
+
+# BLOCK BENCHES
+# figures only, outside CI: at the locked corners, then the shortest whole-filter benches at
+# the crossings beyond them
+blocks: netlist build/synthesis.json
+	signoff sim benches/blocks/blocks.toml $(BLOCK_BENCHES) --corner $(LOCKED_CORNERS),$(CROSSINGS) \
+	  -j $(JOBS) --out build/blocks
+
+crossings: netlist build/synthesis.json
+	signoff sim benches/blocks/blocks.toml $(BLOCK_BENCHES) loop startup --corner $(CROSSINGS) \
+	  -j $(JOBS) --out build/crossings
+
 # CHECKS
 check: test signoff
 
 test: build/synthesis.json
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config -j $(JOBS) || exit 1; \

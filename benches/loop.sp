@@ -1,6 +1,14 @@
 KELBIQ OTA loop stability, balanced Tian probes in every switch state
 .include spice/int1.spice
 .include spice/int2.spice
+.include build/netlist/ota.spice
+.include build/netlist/cmfb.spice
+.include build/netlist/bias.spice
+.include build/netlist/tg_sig.spice
+.include build/netlist/tg_lvt.spice
+.include build/netlist/clkgen.spice
+.include build/netlist/capint1.spice
+.include build/netlist/capint2.spice
 .include benches/frozen.inc
 
 .control
@@ -9,38 +17,28 @@ set wr_singlescale
 set wr_vecnames
 
 * STATES
-* phase1: INT1 integrates, INT2 holds; phase2: the reverse; reset and testhold: test mode
+* phase1: INT1 integrates, INT2 holds; phase2: the reverse; reset and testhold: test mode,
+* held in phase 1 as the sequencer leaves them
 set states = ( phase1 phase2 reset testhold )
+set clk_level = ( 1 0 1 1 )
+set en_sig_level = ( 1 1 0 0 )
+set en_loop_level = ( 1 1 0 0 )
+set rst_level = ( 0 0 1 0 )
+set tsel_level = ( 0 0 0 1 )
 set modes = ( dm cm )
 foreach index 1 2 3 4
   set state = $states[$index]
-  alter vst_p1 dc = 0
-  alter vst_p2 dc = 0
-  alter vst_park_sig dc = 0
-  alter vst_park_loop dc = 0
-  alter vst_rst dc = 0
-  alter vst_tsel dc = 0
-  if $index eq 1
-    alter vst_p1 dc = 1
-  end
-  if $index eq 2
-    alter vst_p2 dc = 1
-  end
-  if $index eq 3
-    alter vst_p1 dc = 1
-    alter vst_park_sig dc = 1
-    alter vst_park_loop dc = 1
-    alter vst_rst dc = 1
-  end
-  if $index eq 4
-    alter vst_p1 dc = 1
-    alter vst_park_sig dc = 1
-    alter vst_park_loop dc = 1
-    alter vst_tsel dc = 1
-  end
+  alterparam st_clk = $clk_level[$index]
+  alterparam st_en_sig = $en_sig_level[$index]
+  alterparam st_en_loop = $en_loop_level[$index]
+  alterparam st_rst = $rst_level[$index]
+  alterparam st_tsel = $tsel_level[$index]
+  reset
 
   * OPERATING POINT
+  * the measurement checks every switch gate of the state against the rail it needs
   op
+  print v(vdd) v(clk) v(en_sig) v(en_loop) v(rst) v(tsel) v(p1) v(p1_b) v(p2) v(p2_b) v(sig_in1) v(sig_in1_b) v(sig_lcm2) v(sig_lcm2_b) v(sig_rcm1e) v(sig_rcm1e_b) v(sig_rcm2e) v(sig_rcm2e_b) v(sig_sum1e) v(sig_sum1e_b) v(sig_sum2e) v(sig_sum2e_b) v(loop_in1) v(loop_in1_b) v(loop_in2) v(loop_in2_b) v(loop_lcm1) v(loop_lcm1_b) v(loop_lcm2) v(loop_lcm2_b) v(loop_rcm1e) v(loop_rcm1e_b) v(loop_rcm2e) v(loop_rcm2e_b) v(loop_sum1e) v(loop_sum1e_b) v(loop_sum2e) v(loop_sum2e_b) v(rst_q) v(rst_q_b) v(tsel_q) v(tsel_q_b) > gates_{$state}.txt
   let cm1_err_mv_{$state} = 1e3 * ((v(v1p) + v(v1n)) / 2 - v(vcm))
   let cm2_err_mv_{$state} = 1e3 * ((v(outp) + v(outn)) / 2 - v(vcm))
   print cm1_err_mv_{$state} cm2_err_mv_{$state}

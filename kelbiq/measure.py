@@ -381,6 +381,62 @@ def loop(data):
     return {"pm_deg": min(figures.values()), **figures}
 
 
+# NOISE
+NOISE_BAND_HZ = (10e3, 1e6)
+NOISE_POINTS = 4001
+BOLTZMANN = 1.380649e-23
+UNIT_CAP_F = 50e-15
+# Capacitors whose charge, sampled in one phase, the next phase dumps into an integrator
+SAMPLED_INTO = {"int1": ("G", "C"), "int2": ("A", "F", "J")}
+NOISE_NAMES = ("v1", "v2") + tuple(cap.lower() for caps in SAMPLED_INTO.values() for cap in caps)
+
+
+def band_noise(variance_int1, variance_int2, units, fs=synth.FS, band=NOISE_BAND_HZ):
+    """Output noise in the band, in V rms, of sampled white noise left on v1 as phase 1 ends
+    and on v2 as phase 2 ends (variances in V^2), shaped by the charge equations."""
+    if variance_int1 < 0 or variance_int2 < 0:
+        raise MeasureError("a noise variance is negative")
+    frequency = np.linspace(band[0], band[1], NOISE_POINTS)
+    to_out1, to_out2 = synth.noise_transfer(np.exp(2j * np.pi * frequency / fs), units)
+    density = (variance_int1 * np.abs(to_out1) ** 2 + variance_int2 * np.abs(to_out2) ** 2) / (fs / 2)
+    return math.sqrt(np.trapezoid(density, frequency))
+
+
+def sampled_variances(values, units):
+    """Differential variance left on v1 and on v2: each integrator's own output noise as its
+    phase ends, and the differential noise across every capacitor that it takes charge from
+    next, scaled by the capacitor over the feedback capacitor, the branches taken as
+    independent."""
+    missing = [name for name in NOISE_NAMES if name not in values]
+    if missing:
+        raise MeasureError(f"no noise variance for {', '.join(missing)}")
+    variances = []
+    for integrator, own in (("int1", "v1"), ("int2", "v2")):
+        feedback = units[synth.FEEDBACK[integrator]]
+        total = values[own]
+        for cap in SAMPLED_INTO[integrator]:
+            share = (units[cap] / feedback) ** 2
+            total += share * values[cap.lower()]
+        variances.append(total)
+    return variances
+
+
+def ktc_noise(units, temp_c, unit_cap=UNIT_CAP_F):
+    """Switch kT/C alone: every switched capacitor samples twice a period on both sides."""
+    kt = BOLTZMANN * (temp_c + 273.15)
+    variances = []
+    for integrator in ("int1", "int2"):
+        feedback = units[synth.FEEDBACK[integrator]] * unit_cap
+        sampled = sum(units[cap] for cap in SAMPLED_INTO[integrator]) * unit_cap
+        variances.append(4 * kt * sampled / feedback**2)
+    return band_noise(*variances, units)
+
+
+def noise(values, units, temp_c):
+    return {"vn_uvrms": 1e6 * band_noise(*sampled_variances(values, units), units),
+            "ktc_uvrms": 1e6 * ktc_noise(units, temp_c)}
+
+
 # COMMAND LINE
 def _case(bench, path):
     path = pathlib.Path(path)
@@ -406,16 +462,84 @@ def _show(figures):
         print(f"{name} = {value:.7g}")
 
 
-LOOP_STATES = ("phase1", "phase2", "reset", "testhold")
 PROBE_VECTORS = ("v_voltage", "i_voltage", "v_current", "i_current")
+GATE_TOLERANCE = 0.1  # share of the supply
+
+# Mode-net levels of each frozen state (clk high is phase 1)
+LOOP_STATES = {
+    "phase1": {"clk": 1, "en_sig": 1, "en_loop": 1, "rst": 0, "tsel": 0},
+    "phase2": {"clk": 0, "en_sig": 1, "en_loop": 1, "rst": 0, "tsel": 0},
+    "reset": {"clk": 1, "en_sig": 0, "en_loop": 0, "rst": 1, "tsel": 0},
+    "testhold": {"clk": 1, "en_sig": 0, "en_loop": 0, "rst": 0, "tsel": 1},
+}
+
+# Gated lines of the phase generator as (set, name, phase, kind)
+GATED_LINES = [
+    ("sig", "in1", 1, "or"), ("sig", "lcm2", 2, "and"), ("sig", "rcm1e", 1, "or"),
+    ("sig", "rcm2e", 2, "or"), ("sig", "sum1e", 1, "and"), ("sig", "sum2e", 2, "and"),
+    ("loop", "in1", 1, "or"), ("loop", "in2", 2, "or"), ("loop", "lcm1", 1, "and"),
+    ("loop", "lcm2", 2, "and"), ("loop", "rcm1e", 1, "or"), ("loop", "rcm2e", 2, "or"),
+    ("loop", "sum1e", 1, "and"), ("loop", "sum2e", 2, "and"),
+]
 
 
-def read_loop(folder):
+def gate_levels(levels):
+    """Logic level of every switch-gate line for static mode-net levels: an OR line is on in
+    its phase or while its set is parked, an AND line only in its phase and while enabled."""
+    phase = {1: levels["clk"], 2: 1 - levels["clk"]}
+    wanted = {"p1": phase[1], "p2": phase[2], "rst_q": levels["rst"], "tsel_q": levels["tsel"]}
+    for group, name, rail, kind in GATED_LINES:
+        enabled = levels[f"en_{group}"]
+        on = phase[rail] or not enabled if kind == "or" else phase[rail] and enabled
+        wanted[f"{group}_{name}"] = int(bool(on))
+    for line in list(wanted):
+        wanted[f"{line}_b"] = 1 - wanted[line]
+    return wanted
+
+
+def read_values(path, voltages=True):
+    """Values printed by ngspice as 'v(net) = value' lines, or as 'name = value' lines."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    pattern = r"\s*v\(([\w.]+)\)\s*=\s*(\S+)\s*" if voltages else r"\s*(\w+)\s*=\s*(\S+)\s*"
+    form = "v(net) = value" if voltages else "name = value"
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        found = re.fullmatch(pattern, line)
+        if not found:
+            raise MeasureError(f"{path}: line {number} is not '{form}'")
+        try:
+            values[found[1].lower()] = float(found[2])
+        except ValueError:
+            raise MeasureError(f"{path}: line {number} has no number") from None
+    return values
+
+
+def check_gates(voltages, state):
+    """Fail when a mode net or a switch gate of the frozen state is off its rail."""
+    if "vdd" not in voltages:
+        raise MeasureError(f"{state}: no supply voltage among the levels")
+    rail = voltages["vdd"]
+    wanted = {**LOOP_STATES[state], **gate_levels(LOOP_STATES[state])}
+    missing = sorted(set(wanted) - set(voltages))
+    if missing:
+        raise MeasureError(f"{state}: no level for {', '.join(missing)}")
+    wrong = sorted(net for net, level in wanted.items()
+                   if abs(voltages[net] - level * rail) > GATE_TOLERANCE * rail)
+    if wrong:
+        raise MeasureError(f"{state}: {', '.join(wrong)} not at the rail the state needs")
+
+
+def read_loop(folder, amplifiers=(1, 2)):
     """Loop gains from the loop bench's files loop_STATE_OTA_MODE.dat, each holding the
-    probe quantities of the voltage and current runs."""
+    probe quantities of the voltage and current runs, after the state's gate check."""
     joined = {}
     for state in LOOP_STATES:
-        for amplifier in (1, 2):
+        check_gates(read_values(pathlib.Path(folder) / f"gates_{state}.txt"), state)
+        for amplifier in amplifiers:
             for mode in ("dm", "cm"):
                 name = f"{state}_{amplifier}_{mode}"
                 data = read_wrdata(pathlib.Path(folder) / f"loop_{name}.dat")
@@ -432,9 +556,18 @@ def read_loop(folder):
     return joined
 
 
-def run(bench, folder, case_path):
+def run(bench, folder, case_path, amplifiers=(1, 2)):
     if bench == "loop":
-        _show(loop(read_loop(folder)))
+        _show(loop(read_loop(folder, amplifiers)))
+        return
+    if bench == "noise":
+        for state in ("phase1", "phase2"):
+            check_gates(read_values(pathlib.Path(folder) / f"gates_{state}.txt"), state)
+        values = read_values(pathlib.Path(folder) / "noise_sampled.txt", voltages=False)
+        temp = os.environ.get("SIGNOFF_TEMP")
+        if temp is None:
+            raise MeasureError("no temperature (SIGNOFF_TEMP is not set)")
+        _show(noise(values, synth.load()["units"], float(temp)))
         return
     data = read_wrdata(pathlib.Path(folder) / f"{bench}.dat")
 
@@ -457,16 +590,19 @@ def run(bench, folder, case_path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kelbiq.measure")
-    parser.add_argument("bench", choices=["tone", "sweep", "ratio", "startup", "loop"])
+    parser.add_argument("bench", choices=["tone", "sweep", "ratio", "startup", "loop", "noise"])
     parser.add_argument("--dir", help="folder of BENCH.dat (default $SIGNOFF_DIR)")
     parser.add_argument("--case", help="case file (default tests/cases/BENCH.json)")
+    parser.add_argument("--amplifiers", type=int, nargs="+", choices=[1, 2], default=[1, 2],
+                        help="loop: the OTAs judged (default both)")
     arguments = parser.parse_args(argv)
 
     folder = arguments.dir or os.environ.get("SIGNOFF_DIR")
     try:
         if not folder:
             raise MeasureError("no data folder (give --dir or set SIGNOFF_DIR)")
-        run(arguments.bench, folder, arguments.case or f"tests/cases/{arguments.bench}.json")
+        run(arguments.bench, folder, arguments.case or f"tests/cases/{arguments.bench}.json",
+            tuple(arguments.amplifiers))
     except MeasureError as error:
         print(f"measure {arguments.bench}: {error}", file=sys.stderr)
         return 1

@@ -105,8 +105,8 @@ def _source(branch, v1, v2a, x):
     raise ValueError(f"no charge equation for a branch from {branch['from']} sampled in phase {branch['sample']}")
 
 
-def responses(z, caps, branches=BRANCHES):
-    """Solve the charge equations for a unit input, giving v1, v2 and v2a (v2 during phase 1)."""
+def _charge_system(z, caps, branches=BRANCHES):
+    """Matrix of the charge equations in v1, v2 and v2a, and their right side for a unit input."""
     z = np.atleast_1d(np.asarray(z, dtype=complex))
     delay = 1 / z
     matrix = np.zeros(z.shape + (3, 3), dtype=complex)
@@ -127,9 +127,25 @@ def responses(z, caps, branches=BRANCHES):
             rhs[..., row] += term
         else:
             matrix[..., row, :] -= term * _source(branch, v1, v2a, None)
+    return matrix, rhs
 
+
+def responses(z, caps, branches=BRANCHES):
+    """Solve the charge equations for a unit input, giving v1, v2 and v2a (v2 during phase 1)."""
+    matrix, rhs = _charge_system(z, caps, branches)
     solved = np.linalg.solve(matrix, rhs[..., None])[..., 0]
     return solved[..., 0], solved[..., 1], solved[..., 2]
+
+
+def noise_transfer(z, caps, branches=BRANCHES):
+    """Transfer to the output v2 of a voltage e1 left on v1 as phase 1 ends and of e2 left
+    on v2 as phase 2 ends, as sampled noise enters each integrator."""
+    matrix, _ = _charge_system(z, caps, branches)
+    rhs = np.zeros(matrix.shape[:-1] + (2,), dtype=complex)
+    rhs[..., 0, 0] = caps["D"]
+    rhs[..., 1, 1] = caps["B"]
+    solved = np.linalg.solve(matrix, rhs)
+    return solved[..., 1, 0], solved[..., 1, 1]
 
 
 def h_syn(z, units, branches=BRANCHES):

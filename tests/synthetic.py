@@ -2,7 +2,7 @@ import re
 
 import numpy as np
 
-from kelbiq import synth
+from kelbiq import measure, synth
 
 VCM = 0.9
 VDD = 1.8
@@ -159,3 +159,13 @@ def pwl_sources(text, vdd=VDD):
         times = [float(word[:-1]) * 1e-9 if word.endswith("n") else float(word) for word in words[0::2]]
         sources[found[1].lower()] = Wave(times, [float(word) for word in words[1::2]])
     return sources
+
+
+def write_gates(folder, state, rail=1.8, wrong=()):
+    """The state's mode nets and gate lines at their rails, but the lines named in wrong."""
+    levels = {**measure.LOOP_STATES[state], **measure.gate_levels(measure.LOOP_STATES[state])}
+    lines = [f"v(vdd) = {rail:.6e}"]
+    for net, level in levels.items():
+        volts = rail * (1 - level if net in wrong else level)
+        lines.append(f"v({net}) = {volts:.6e}")
+    (folder / f"gates_{state}.txt").write_text("\n".join(lines) + "\n")

@@ -132,6 +132,7 @@ def write_loop_files(folder, margins, real=False):
     """One file per state, amplifier and mode, whose probe quantities give a two-pole
     loop with the margin named for it (62 degrees where none is named)."""
     for state in measure.LOOP_STATES:
+        synthetic.write_gates(folder, state)
         for amplifier in (1, 2):
             for mode in ("dm", "cm"):
                 name = f"{state}_{amplifier}_{mode}"
@@ -190,3 +191,46 @@ def test_loop_that_never_crosses_fails(tmp_path, capsys):
     synthetic.write_complex(tmp_path / "loop_reset_1_dm.dat", FREQUENCIES, vectors)
     assert measure.main(["loop", "--dir", str(tmp_path)]) == 1
     assert "never crosses unity" in capsys.readouterr().err
+
+
+# GATE CHECK
+def test_gate_levels_of_the_states():
+    # phase 1 runs G and C into INT1; test hold parks every set with tsel on and p1 high
+    phase1 = measure.gate_levels(measure.LOOP_STATES["phase1"])
+    assert (phase1["sig_sum1e"], phase1["sig_lcm2"], phase1["loop_in2"], phase1["p1_b"]) == (1, 0, 0, 0)
+    hold = measure.gate_levels(measure.LOOP_STATES["testhold"])
+    assert (hold["sig_sum1e"], hold["sig_rcm2e"], hold["loop_in2"], hold["loop_lcm1"]) == (0, 1, 1, 0)
+    assert (hold["tsel_q"], hold["rst_q"], hold["p1"]) == (1, 0, 1)
+    phase2 = measure.gate_levels(measure.LOOP_STATES["phase2"])
+    assert (phase2["loop_sum2e"], phase2["loop_sum1e"], phase2["sig_rcm2e_b"]) == (1, 0, 0)
+
+
+@pytest.mark.parametrize("net", ["sig_sum1e", "loop_rcm2e_b", "tsel_q", "en_loop"])
+def test_gate_off_its_rail_fails(tmp_path, capsys, net):
+    write_loop_files(tmp_path, {})
+    synthetic.write_gates(tmp_path, "testhold", wrong=(net,))
+    assert measure.main(["loop", "--dir", str(tmp_path)]) == 1
+    assert f"testhold: {net} not at the rail" in capsys.readouterr().err
+
+
+def test_missing_gate_file_fails(tmp_path, capsys):
+    write_loop_files(tmp_path, {})
+    (tmp_path / "gates_reset.txt").unlink()
+    assert measure.main(["loop", "--dir", str(tmp_path)]) == 1
+    assert "gates_reset.txt: no such file" in capsys.readouterr().err
+
+
+def test_garbled_gate_file_fails(tmp_path, capsys):
+    write_loop_files(tmp_path, {})
+    (tmp_path / "gates_phase2.txt").write_text("v(vdd) = 1.8\np1 is high\n")
+    assert measure.main(["loop", "--dir", str(tmp_path)]) == 1
+    assert "line 2 is not" in capsys.readouterr().err
+
+
+def test_first_amplifier_alone(tmp_path, capsys):
+    write_loop_files(tmp_path, {"phase2_1_dm": 66.0, "reset_2_cm": 61.0})
+    (tmp_path / "loop_testhold_2_cm.dat").unlink()
+    assert measure.main(["loop", "--dir", str(tmp_path), "--amplifiers", "1"]) == 0
+    shown = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(shown["pm_deg"]) == pytest.approx(66.0, abs=0.02)
+    assert not any("_2_" in name for name in shown)

@@ -1,7 +1,4 @@
 * KELBIQ phase generator with its switch loads
-.param vdd=1.8
-.param vcm={vdd/2}
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/netlist/clkgen.spice
 .include build/netlist/tg_sig.spice
 .include build/netlist/tg_lvt.spice

@@ -1,8 +1,4 @@
 KELBIQ OTA open-loop gain, bandwidth and loop margins
-.param vdd=1.8
-.param vcm={vdd/2}
-.param iref=20u
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/netlist/ota.spice
 .include build/netlist/cmfb.spice
 .include build/netlist/bias.spice

@@ -1,12 +1,8 @@
 KELBIQ OTA step settling and output common mode with the switched CMFB
-.param vdd=1.8
-.param vcm={vdd/2}
-.param iref=20u
 .param cin_um=29.0
 .param cfb_um=22.3
 .param step={0.3 * 1.0 / 1.7}
 .param tstep=300.5n
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/netlist/ota.spice
 .include build/netlist/cmfb.spice
 .include build/netlist/bias.spice

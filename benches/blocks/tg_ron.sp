@@ -1,7 +1,4 @@
 * KELBIQ transmission gate on-resistance
-.param vdd=1.8
-.param vcm={vdd/2}
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/netlist/tg_sig.spice
 .include build/netlist/tg_lvt.spice
 .options num_threads=1
