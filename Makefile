@@ -50,8 +50,9 @@ filter: netlist
 # LAYOUT
 layout: build/layout/int1.gds
 
-build/layout/int1.gds: layout/int1.tcl $(wildcard layout/parts/*.tcl)
+build/layout/int1.gds: layout/int1.tcl
 	mkdir -p build/layout
+	rm -f $@
 	$(MAGIC) layout/int1.tcl > build/layout/int1.log 2>&1 || (tail -20 build/layout/int1.log; exit 1)
 	test -s $@
 

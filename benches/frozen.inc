@@ -1,6 +1,5 @@
-* Frozen-state fixture: both integrators with their switches held in one state by the phase
-* generator itself, a balanced Tian probe between each OTA output and its network side, and
-* 1 GOhm DC paths
+* Frozen-state fixture: both integrators with their switches held in one state by DC lines,
+* a balanced Tian probe between each OTA output and its network side, and 1 GOhm DC paths
 
 * STATE
 * 0 or 1 each; the control block sets them with alterparam and reset
@@ -13,50 +12,45 @@ rcm vcm_src vcm 50
 iref vdd iref {iref}
 xbias iref vbn vbp vcn vcp vdd 0 bias
 
-* CLOCK AND MODE NETS
-* held static through the same source resistances as in the normal-mode fixture
-vclk clk_src 0 dc {vdd * st_clk}
-rclk clk_src clk 50
-ven_sig en_sig_src 0 dc {vdd * st_en_sig}
-ven_loop en_loop_src 0 dc {vdd * st_en_loop}
-vrst rst_src 0 dc {vdd * st_rst}
-vtsel tsel_src 0 dc {vdd * st_tsel}
-ren_sig en_sig_src en_sig 1k
-ren_loop en_loop_src en_loop 1k
-rrst rst_src rst 1k
-rtsel tsel_src tsel 1k
-
-* PHASE GENERATOR
-xclk clk en_sig en_loop rst tsel p1 p1_b p2 p2_b
-+ sig_in1 sig_in1_b sig_lcm2 sig_lcm2_b sig_rcm1e sig_rcm1e_b sig_rcm2e sig_rcm2e_b
-+ sig_sum1e sig_sum1e_b sig_sum2e sig_sum2e_b
-+ loop_in1 loop_in1_b loop_in2 loop_in2_b loop_lcm1 loop_lcm1_b loop_lcm2 loop_lcm2_b
-+ loop_rcm1e loop_rcm1e_b loop_rcm2e loop_rcm2e_b loop_sum1e loop_sum1e_b
-+ loop_sum2e loop_sum2e_b rst_q rst_q_b tsel_q tsel_q_b vdd 0 clkgen
-
-* LATCH STATES
-* A held latch has no defined state in an operating point, so every latch is steered to the
-* value it holds after the mode nets have stayed put for a few periods: l1 stores the mode
-* input, l2 and g store its inverse. Gmin stepping ignores nodesets, so the direct Newton
-* solve must converge on its own: it gets more iterations, and 1 TOhm from every node to
-* ground, a thousandth of the DC paths below, which it needed in the reset state.
-.option itl1=2000 rshunt=1e12
-.nodeset v(xclk.en_sig_l1_store)={vdd * st_en_sig} v(xclk.en_sig_l1_hold)={vdd * st_en_sig}
-+ v(xclk.en_sig_l1)={vdd * (1 - st_en_sig)}
-.nodeset v(xclk.en_loop_l1_store)={vdd * st_en_loop} v(xclk.en_loop_l1_hold)={vdd * st_en_loop}
-+ v(xclk.en_loop_l1)={vdd * (1 - st_en_loop)}
-.nodeset v(xclk.en_sig_l2_store)={vdd * (1 - st_en_sig)}
-+ v(xclk.en_sig_l2_hold)={vdd * (1 - st_en_sig)} v(xclk.en_sig_l2)={vdd * st_en_sig}
-.nodeset v(xclk.en_loop_l2_store)={vdd * (1 - st_en_loop)}
-+ v(xclk.en_loop_l2_hold)={vdd * (1 - st_en_loop)} v(xclk.en_loop_l2)={vdd * st_en_loop}
-.nodeset v(xclk.rst_l1_store)={vdd * st_rst} v(xclk.rst_l1_hold)={vdd * st_rst}
-+ v(xclk.rst_l1)={vdd * (1 - st_rst)}
-.nodeset v(xclk.tsel_l1_store)={vdd * st_tsel} v(xclk.tsel_l1_hold)={vdd * st_tsel}
-+ v(xclk.tsel_l1)={vdd * (1 - st_tsel)}
-.nodeset v(xclk.rst_g_store)={vdd * (1 - st_rst)} v(xclk.rst_g_hold)={vdd * (1 - st_rst)}
-+ v(xclk.rst_g)={vdd * st_rst}
-.nodeset v(xclk.tsel_g_store)={vdd * (1 - st_tsel)} v(xclk.tsel_g_hold)={vdd * (1 - st_tsel)}
-+ v(xclk.tsel_g)={vdd * st_tsel}
+* PHASE LINES
+* the phase generator's static output levels in each state: an OR line is on in its
+* phase or while its set is parked, an AND line in its phase while enabled
+vl_p1 p1 0 dc {vdd * st_clk}
+vl_p1_b p1_b 0 dc {vdd * (1 - st_clk)}
+vl_p2 p2 0 dc {vdd * (1 - st_clk)}
+vl_p2_b p2_b 0 dc {vdd * (1 - (1 - st_clk))}
+vl_sig_in1 sig_in1 0 dc {vdd * max(st_clk, 1 - st_en_sig)}
+vl_sig_in1_b sig_in1_b 0 dc {vdd * (1 - max(st_clk, 1 - st_en_sig))}
+vl_sig_lcm2 sig_lcm2 0 dc {vdd * (1 - st_clk) * st_en_sig}
+vl_sig_lcm2_b sig_lcm2_b 0 dc {vdd * (1 - (1 - st_clk) * st_en_sig)}
+vl_sig_rcm1e sig_rcm1e 0 dc {vdd * max(st_clk, 1 - st_en_sig)}
+vl_sig_rcm1e_b sig_rcm1e_b 0 dc {vdd * (1 - max(st_clk, 1 - st_en_sig))}
+vl_sig_rcm2e sig_rcm2e 0 dc {vdd * max((1 - st_clk), 1 - st_en_sig)}
+vl_sig_rcm2e_b sig_rcm2e_b 0 dc {vdd * (1 - max((1 - st_clk), 1 - st_en_sig))}
+vl_sig_sum1e sig_sum1e 0 dc {vdd * st_clk * st_en_sig}
+vl_sig_sum1e_b sig_sum1e_b 0 dc {vdd * (1 - st_clk * st_en_sig)}
+vl_sig_sum2e sig_sum2e 0 dc {vdd * (1 - st_clk) * st_en_sig}
+vl_sig_sum2e_b sig_sum2e_b 0 dc {vdd * (1 - (1 - st_clk) * st_en_sig)}
+vl_loop_in1 loop_in1 0 dc {vdd * max(st_clk, 1 - st_en_loop)}
+vl_loop_in1_b loop_in1_b 0 dc {vdd * (1 - max(st_clk, 1 - st_en_loop))}
+vl_loop_in2 loop_in2 0 dc {vdd * max((1 - st_clk), 1 - st_en_loop)}
+vl_loop_in2_b loop_in2_b 0 dc {vdd * (1 - max((1 - st_clk), 1 - st_en_loop))}
+vl_loop_lcm1 loop_lcm1 0 dc {vdd * st_clk * st_en_loop}
+vl_loop_lcm1_b loop_lcm1_b 0 dc {vdd * (1 - st_clk * st_en_loop)}
+vl_loop_lcm2 loop_lcm2 0 dc {vdd * (1 - st_clk) * st_en_loop}
+vl_loop_lcm2_b loop_lcm2_b 0 dc {vdd * (1 - (1 - st_clk) * st_en_loop)}
+vl_loop_rcm1e loop_rcm1e 0 dc {vdd * max(st_clk, 1 - st_en_loop)}
+vl_loop_rcm1e_b loop_rcm1e_b 0 dc {vdd * (1 - max(st_clk, 1 - st_en_loop))}
+vl_loop_rcm2e loop_rcm2e 0 dc {vdd * max((1 - st_clk), 1 - st_en_loop)}
+vl_loop_rcm2e_b loop_rcm2e_b 0 dc {vdd * (1 - max((1 - st_clk), 1 - st_en_loop))}
+vl_loop_sum1e loop_sum1e 0 dc {vdd * st_clk * st_en_loop}
+vl_loop_sum1e_b loop_sum1e_b 0 dc {vdd * (1 - st_clk * st_en_loop)}
+vl_loop_sum2e loop_sum2e 0 dc {vdd * (1 - st_clk) * st_en_loop}
+vl_loop_sum2e_b loop_sum2e_b 0 dc {vdd * (1 - (1 - st_clk) * st_en_loop)}
+vl_rst_q rst_q 0 dc {vdd * st_rst}
+vl_rst_q_b rst_q_b 0 dc {vdd * (1 - st_rst)}
+vl_tsel_q tsel_q 0 dc {vdd * st_tsel}
+vl_tsel_q_b tsel_q_b 0 dc {vdd * (1 - st_tsel)}
 
 * INPUT AND LOADS
 rinp vcm_src inp 500

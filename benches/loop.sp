@@ -6,7 +6,6 @@ KELBIQ OTA loop stability, balanced Tian probes in every switch state
 .include build/netlist/bias.spice
 .include build/netlist/tg_sig.spice
 .include build/netlist/tg_lvt.spice
-.include build/netlist/clkgen.spice
 .include build/netlist/capint1.spice
 .include build/netlist/capint2.spice
 .include benches/frozen.inc
@@ -38,7 +37,7 @@ foreach index 1 2 3 4
   * OPERATING POINT
   * the measurement checks every switch gate of the state against the rail it needs
   op
-  print v(vdd) v(clk) v(en_sig) v(en_loop) v(rst) v(tsel) v(p1) v(p1_b) v(p2) v(p2_b) v(sig_in1) v(sig_in1_b) v(sig_lcm2) v(sig_lcm2_b) v(sig_rcm1e) v(sig_rcm1e_b) v(sig_rcm2e) v(sig_rcm2e_b) v(sig_sum1e) v(sig_sum1e_b) v(sig_sum2e) v(sig_sum2e_b) v(loop_in1) v(loop_in1_b) v(loop_in2) v(loop_in2_b) v(loop_lcm1) v(loop_lcm1_b) v(loop_lcm2) v(loop_lcm2_b) v(loop_rcm1e) v(loop_rcm1e_b) v(loop_rcm2e) v(loop_rcm2e_b) v(loop_sum1e) v(loop_sum1e_b) v(loop_sum2e) v(loop_sum2e_b) v(rst_q) v(rst_q_b) v(tsel_q) v(tsel_q_b) > gates_{$state}.txt
+  print v(vdd) v(p1) v(p1_b) v(p2) v(p2_b) v(sig_in1) v(sig_in1_b) v(sig_lcm2) v(sig_lcm2_b) v(sig_rcm1e) v(sig_rcm1e_b) v(sig_rcm2e) v(sig_rcm2e_b) v(sig_sum1e) v(sig_sum1e_b) v(sig_sum2e) v(sig_sum2e_b) v(loop_in1) v(loop_in1_b) v(loop_in2) v(loop_in2_b) v(loop_lcm1) v(loop_lcm1_b) v(loop_lcm2) v(loop_lcm2_b) v(loop_rcm1e) v(loop_rcm1e_b) v(loop_rcm2e) v(loop_rcm2e_b) v(loop_sum1e) v(loop_sum1e_b) v(loop_sum2e) v(loop_sum2e_b) v(rst_q) v(rst_q_b) v(tsel_q) v(tsel_q_b) > gates_{$state}.txt
   let cm1_err_mv_{$state} = 1e3 * ((v(v1p) + v(v1n)) / 2 - v(vcm))
   let cm2_err_mv_{$state} = 1e3 * ((v(outp) + v(outn)) / 2 - v(vcm))
   print cm1_err_mv_{$state} cm2_err_mv_{$state}

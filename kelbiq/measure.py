@@ -519,11 +519,11 @@ def read_values(path, voltages=True):
 
 
 def check_gates(voltages, state):
-    """Fail when a mode net or a switch gate of the frozen state is off its rail."""
+    """Fail when a switch gate of the frozen state is off its rail."""
     if "vdd" not in voltages:
         raise MeasureError(f"{state}: no supply voltage among the levels")
     rail = voltages["vdd"]
-    wanted = {**LOOP_STATES[state], **gate_levels(LOOP_STATES[state])}
+    wanted = gate_levels(LOOP_STATES[state])
     missing = sorted(set(wanted) - set(voltages))
     if missing:
         raise MeasureError(f"{state}: no level for {', '.join(missing)}")

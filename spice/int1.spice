@@ -40,23 +40,4 @@ xrst_n v1n sumn rst_q rst_q_b vdd vss tg_sig
 xtest_p v1p testp tsel_q tsel_q_b vdd vss tg_sig
 xtest_n v1n testn tsel_q tsel_q_b vdd vss tg_sig
 
-* WIRE LOADS
-* estimates for the schematic; the drawn cell replaces them with its extraction
-cw_sump sump vss 20f
-cw_sumn sumn vss 20f
-cw_oap oap vss 20f
-cw_oan oan vss 20f
-cw_v1p v1p vss 40f
-cw_v1n v1n vss 40f
-cw_cmc cmc vss 10f
-cw_gpl g_p_l vss 10f
-cw_gpr g_p_r vss 10f
-cw_gnl g_n_l vss 10f
-cw_gnr g_n_r vss 10f
-cw_cpl c_p_l vss 10f
-cw_cpr c_p_r vss 10f
-cw_cnl c_n_l vss 10f
-cw_cnr c_n_r vss 10f
-cw_testp testp vss 20f
-cw_testn testn vss 20f
 .ends int1

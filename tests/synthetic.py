@@ -162,8 +162,8 @@ def pwl_sources(text, vdd=VDD):
 
 
 def write_gates(folder, state, rail=1.8, wrong=()):
-    """The state's mode nets and gate lines at their rails, but the lines named in wrong."""
-    levels = {**measure.LOOP_STATES[state], **measure.gate_levels(measure.LOOP_STATES[state])}
+    """The state's gate lines at their rails, but the lines named in wrong."""
+    levels = measure.gate_levels(measure.LOOP_STATES[state])
     lines = [f"v(vdd) = {rail:.6e}"]
     for net, level in levels.items():
         volts = rail * (1 - level if net in wrong else level)

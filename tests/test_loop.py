@@ -205,7 +205,7 @@ def test_gate_levels_of_the_states():
     assert (phase2["loop_sum2e"], phase2["loop_sum1e"], phase2["sig_rcm2e_b"]) == (1, 0, 0)
 
 
-@pytest.mark.parametrize("net", ["sig_sum1e", "loop_rcm2e_b", "tsel_q", "en_loop"])
+@pytest.mark.parametrize("net", ["sig_sum1e", "loop_rcm2e_b", "tsel_q", "p1_b"])
 def test_gate_off_its_rail_fails(tmp_path, capsys, net):
     write_loop_files(tmp_path, {})
     synthetic.write_gates(tmp_path, "testhold", wrong=(net,))
