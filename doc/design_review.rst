@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any circuit work by reviewers who got only the
 specification and the plan. They worked concrete cases by hand and with short
 numeric models, and ran no circuit simulation. A second reading of the plan
-against the specification added S1 to S4. Each row gives the failing case, how
-much it matters, what was changed, and the test or run that covers it now. Where
+against the specification added S1 to S4, a review of the first whole filter
+added V1 to V3, and a review of the layout plan added W1 to W4. Each row gives
+the failing case, how much it matters, what was changed, and the test or run that covers it now. Where
 the covering part is not built yet, the row names that part and the pending
 list carries it.
 
@@ -164,8 +165,74 @@ list carries it.
      - A configuration of kind analog for the drawn first integrator, holding
        gain_100k, ota_pm and model_agree to the same limits with the extracted
        cell in the core. These rows stay pending until it passes.
-     - the drawn first integrator and its configuration, not built yet
-       (pending)
+     - ``signoff/int1.toml`` (ota_pm on the extracted cell alone) and
+       ``signoff/kelbiq.toml``, whose benches all run the extracted first
+       integrator; model_agree waits for the model (pending)
+
+   * - V1
+     - The loop and noise benches set every switch gate with a behavioural
+       source, so a phase generator that parks the wrong branch in test hold
+       would still pass ota_pm.
+     - moderate
+     - Open. A fixture holding the transistor phase generator static, with
+       its latches steered by .nodeset, was built and run. At tt every state
+       came out right, but at ss_cold, ff_hot and three of the crossings the
+       direct Newton solve failed, gmin stepping dropped the nodesets and the
+       retiming latches settled in the wrong state (note
+       ``doc/failures/frozen_latches_lost.rst``). The benches are back on DC
+       lines, now written from the state parameters, and each state's gates
+       are checked against the generator's truth table.
+     - the gate check in ``kelbiq/measure.py`` and ``tests/test_loop.py``
+       (it checks the fixture, not the generator)
+   * - V2
+     - The noise estimate spread each phase's sampled noise flat over 0 to
+       fs/2 and kept 20 %, although noise left on v1 is shaped lowpass by the
+       filter's loop.
+     - moderate
+     - Each phase's .noise now gives the differential variance left on the
+       integrating OTA's output and across every capacitor that the next
+       phase dumps into the other integrator. The measurement scales them to
+       v1 and v2 and shapes them by the noise transfer of the charge
+       equations (``synth.noise_transfer``) before integrating 10 kHz to
+       1 MHz. It also prints the hand kT/C figure for 50 fF units.
+     - ``tests/test_measure_noise.py`` (whole-band energy against a
+       hand-stepped impulse response, both orders, missing and garbled
+       input); the noise bench (stretch row)
+   * - V3
+     - The block benches named the kit by an absolute path and bypassed the
+       corner set-up.
+     - minor
+     - They run through ``signoff sim`` with ``benches/blocks/blocks.toml``
+       (the four locked corners and four crossings, no rows), from
+       ``make blocks`` and ``make crossings``.
+     - the crossings run in ``doc/crossings.rst``
+   * - W1
+     - LVS of int1 alone stops on undefined leaf cells, and listing the leaves
+       as cells would leave INT2's benches without layout.
+     - serious
+     - int1 is the only cell of ``signoff/int1.toml``, with a list as its
+       schematic. The loop deck includes the second integrator's leaves
+       itself.
+     - ``signoff run signoff/int1.toml``
+   * - W2
+     - The extracted first integrator can push CI past 30 minutes.
+     - serious
+     - Both configurations run from ``make check``; the CI time and CPU time
+       are printed by ``.ci/run``. Bench lengths were not changed.
+     - ``doc/simulation_speed.rst``
+   * - W3
+     - A 6.5 um MIM pitch leaves no room for an isolated bottom plate's via2.
+     - minor
+     - The array pitch is 6.5 um in x and 8 um in y, and each unit's via2
+       lands in the 8 um direction; neighbouring dummies share one metal3
+       plate.
+     - drc of int1
+   * - W4
+     - The schematic column loses INT1's wire loads once the cell is drawn.
+     - minor
+     - The README's schematic column names the run made before the wire loads
+       were removed.
+     - README results table
 
 One statement of the plan did not hold when the synthesis was written: it says that an
 unswitched branch does not invert, but an unswitched capacitor into a virtual ground

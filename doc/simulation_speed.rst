@@ -52,3 +52,14 @@ A clean-clone ``.ci/run`` of the same design took 1873 s on 8 cores: the spec ch
 minute. That is a little over the 30 minutes aimed at. The time goes to the tone and
 start-up mismatch runs and the 28 us sweep; a two-core machine would need about an
 hour and a half.
+
+With the extracted first integrator
+-----------------------------------
+
+The drawn first integrator extracts to 498 devices (Magic writes one device a finger)
+and 554 capacitors. One tone run at tt with it in the core
+(``signoff sim signoff/kelbiq.toml tone --corner tt --samples 0``) took 916 s of user CPU
+time for 21.3 us, about 43 s per simulated us, while three other ngspice runs shared the
+eight cores. That is three times the schematic's 14.2 s per us; it was not repeated on an
+idle machine, so the share due to the other runs is not known. The bench lengths were
+not changed. The CI time of the clean-clone run with both configurations is in the README.

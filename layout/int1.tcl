@@ -509,6 +509,27 @@ proc ota_bridges {xs wall} {
     }
 }
 
+# Interdigitated row of one device pair, A for the n side and B for the p side
+proc ota_row {prefix type roles x w l nf edge} {
+    set k 0
+    foreach role $roles {
+        set hx [expr {$nf * ($l + 0.29) / 2.0 + 0.57}]
+        set cx [expr {$x + $hx}]
+        set name $prefix[expr {$role eq "A" ? "n" : "p"}][incr k]
+        ota_fet $name $type $cx 0 $w $l $nf
+        set s [expr {$role eq "B" ? 1 : -1}]
+        ota_sdvias $cx $nf $l 0 0
+        ota_sdvias $cx $nf $l 1 [expr {$s * 1.4}]
+        for {set j 0} {$j < $nf} {incr j} {
+            foreach d {1 -1} {
+                ota_gatevia [ota_gate $cx $nf $l $j] [expr {$d*($w/2.0+$edge)}] $d $l
+            }
+        }
+        set x [expr {$cx + $hx}]
+    }
+    return $x
+}
+
 proc ota_label {net layer x1 y1 x2 y2 dir} {
     ota_paint $layer $x1 $y1 $x2 $y2
     box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
@@ -608,23 +629,7 @@ proc draw_ota {} {
     set wf 16.5
     set nff 5
     set hwf [expr {$wf / 2.0}]
-    set x 40.0
-    set k 0
-    foreach role {A B B A A B B A} {
-        set hx [expr {$nff * ($lf + 0.29) / 2.0 + 0.57}]
-        set cx [expr {$x + $hx}]
-        set name [expr {$role eq "A" ? "foldn" : "foldp"}][incr k]
-        ota_fet $name pfet_01v8 $cx 0 $wf $lf $nff
-        set s [expr {$role eq "B" ? 1 : -1}]
-        ota_sdvias $cx $nff $lf 0 0
-        ota_sdvias $cx $nff $lf 1 [expr {$s * 1.4}]
-        for {set j 0} {$j < $nff} {incr j} {
-            foreach d {1 -1} {
-                ota_gatevia [ota_gate $cx $nff $lf $j] [expr {$d*($hwf+0.205)}] $d $lf
-            }
-        }
-        set x [expr {$cx + $hx}]
-    }
+    set x [ota_row fold pfet_01v8 {A B B A A B B A} 40.0 $wf $lf $nff 0.205]
     set foldL 40.0
     set foldR $x
     set foldC [expr {($foldL + $foldR) / 2.0}]
@@ -672,23 +677,7 @@ proc draw_ota {} {
     set ws 16.25
     set nfs 4
     set hws [expr {$ws / 2.0}]
-    set x 93.0
-    set k 0
-    foreach role {A B B A} {
-        set hx [expr {$nfs * ($ls + 0.29) / 2.0 + 0.57}]
-        set cx [expr {$x + $hx}]
-        set name [expr {$role eq "A" ? "sinkn" : "sinkp"}][incr k]
-        ota_fet $name nfet_01v8 $cx 0 $ws $ls $nfs
-        set s [expr {$role eq "B" ? 1 : -1}]
-        ota_sdvias $cx $nfs $ls 0 0
-        ota_sdvias $cx $nfs $ls 1 [expr {$s * 1.4}]
-        for {set j 0} {$j < $nfs} {incr j} {
-            foreach d {1 -1} {
-                ota_gatevia [ota_gate $cx $nfs $ls $j] [expr {$d*($hws+0.16)}] $d $ls
-            }
-        }
-        set x [expr {$cx + $hx}]
-    }
+    set x [ota_row sink nfet_01v8 {A B B A} 93.0 $ws $ls $nfs 0.16]
     set sinkL 93.0
     set sinkR $x
     set sinkC [expr {($sinkL + $sinkR) / 2.0}]
