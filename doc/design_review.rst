@@ -217,8 +217,12 @@ list carries it.
    * - W2
      - The extracted first integrator can push CI past 30 minutes.
      - serious
-     - Both configurations run from ``make check``; the CI time and CPU time
-       are printed by ``.ci/run``. Bench lengths were not changed.
+     - Open. With the extracted cell in the core a tone run at tt had used
+       23 minutes of CPU, unfinished, against 280 to 410 s on the schematic,
+       so the models configuration still judges the schematic first
+       integrator and the extracted core is pending (``kelbiq_extracted``).
+       The drawn cell is judged extracted in ``signoff/int1.toml``. CI prints
+       its wall and CPU time.
      - ``doc/simulation_speed.rst``
    * - W3
      - A 6.5 um MIM pitch leaves no room for an isolated bottom plate's via2.

@@ -62,4 +62,7 @@ and 554 capacitors. One tone run at tt with it in the core
 time for 21.3 us, about 43 s per simulated us, while three other ngspice runs shared the
 eight cores. That is three times the schematic's 14.2 s per us; it was not repeated on an
 idle machine, so the share due to the other runs is not known. The bench lengths were
-not changed. The CI time of the clean-clone run with both configurations is in the README.
+not changed. In a clean-clone CI run with the extracted cell in every bench of the
+models configuration, the first tone and sweep runs had each used 23 minutes of CPU
+without finishing when the run was stopped, so the whole run would not have fitted CI's
+limit. The models configuration went back to the schematic first integrator.
