@@ -13,7 +13,7 @@ CROSSINGS = ff_cold,ff_hot_low,ss_rc_low,ff_rc_high
 BLOCK_BENCHES = clkgen ota_ac ota_step tg_ron
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist synthesis schematics stimulus filter layout blocks crossings check test signoff clean
+.PHONY: all netlist synthesis schematics stimulus filter layout extracted blocks crossings mismatch check test signoff clean
 
 all: synthesis netlist filter
 
@@ -56,6 +56,15 @@ build/layout/int1.gds: layout/int1.tcl
 	$(MAGIC) layout/int1.tcl > build/layout/int1.log 2>&1 || (tail -20 build/layout/int1.log; exit 1)
 	test -s $@
 
+# EXTRACTED FIRST INTEGRATOR
+# the models configuration simulates Magic's extraction with each transistor's fingers
+# joined into one instance, which runs about 1.5 times as fast as one device a finger
+extracted: build/extracted/int1.fingers.spice
+
+build/extracted/int1.fingers.spice: build/layout/int1.gds $(NETLISTS)
+	signoff extract signoff/int1.toml int1
+	$(PYTHON) -m kelbiq.fingers build/extracted/int1.spice $@
+
 # BLOCK BENCHES
 # figures only, outside CI: at the locked corners, then the shortest whole-filter benches at
 # the crossings beyond them
@@ -67,17 +76,26 @@ crossings: netlist build/synthesis.json
 	signoff sim benches/blocks/blocks.toml $(BLOCK_BENCHES) loop startup --corner $(CROSSINGS) \
 	  -j $(JOBS) --out build/crossings
 
+# the loop margin and both ratio readings over the sign-off's mismatch samples at tt
+mismatch: netlist extracted build/synthesis.json
+	signoff sim benches/blocks/mismatch.toml loop ratio -j $(JOBS) --out build/mismatch
+
 # CHECKS
 check: test signoff
 
 test: build/synthesis.json
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist layout
-	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config -j $(JOBS) || exit 1; \
-	done
+signoff: netlist layout extracted
+	@mkdir -p build/logs; pids=""; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config -j $(JOBS) > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

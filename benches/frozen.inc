@@ -1,5 +1,6 @@
-* Frozen-state fixture: both integrators with their switches held in one state by DC lines,
-* a balanced Tian probe between each OTA output and its network side, and 1 GOhm DC paths
+* Frozen-state fixture: both integrators with their switches held in one state by the phase
+* generator, a balanced Tian probe between each OTA output and its network side, and 1 GOhm
+* DC paths
 
 * STATE
 * 0 or 1 each; the control block sets them with alterparam and reset
@@ -12,45 +13,52 @@ rcm vcm_src vcm 50
 iref vdd iref {iref}
 xbias iref vbn vbp vcn vcp vdd 0 bias
 
-* PHASE LINES
-* the phase generator's static output levels in each state: an OR line is on in its
-* phase or while its set is parked, an AND line in its phase while enabled
-vl_p1 p1 0 dc {vdd * st_clk}
-vl_p1_b p1_b 0 dc {vdd * (1 - st_clk)}
-vl_p2 p2 0 dc {vdd * (1 - st_clk)}
-vl_p2_b p2_b 0 dc {vdd * (1 - (1 - st_clk))}
-vl_sig_in1 sig_in1 0 dc {vdd * max(st_clk, 1 - st_en_sig)}
-vl_sig_in1_b sig_in1_b 0 dc {vdd * (1 - max(st_clk, 1 - st_en_sig))}
-vl_sig_lcm2 sig_lcm2 0 dc {vdd * (1 - st_clk) * st_en_sig}
-vl_sig_lcm2_b sig_lcm2_b 0 dc {vdd * (1 - (1 - st_clk) * st_en_sig)}
-vl_sig_rcm1e sig_rcm1e 0 dc {vdd * max(st_clk, 1 - st_en_sig)}
-vl_sig_rcm1e_b sig_rcm1e_b 0 dc {vdd * (1 - max(st_clk, 1 - st_en_sig))}
-vl_sig_rcm2e sig_rcm2e 0 dc {vdd * max((1 - st_clk), 1 - st_en_sig)}
-vl_sig_rcm2e_b sig_rcm2e_b 0 dc {vdd * (1 - max((1 - st_clk), 1 - st_en_sig))}
-vl_sig_sum1e sig_sum1e 0 dc {vdd * st_clk * st_en_sig}
-vl_sig_sum1e_b sig_sum1e_b 0 dc {vdd * (1 - st_clk * st_en_sig)}
-vl_sig_sum2e sig_sum2e 0 dc {vdd * (1 - st_clk) * st_en_sig}
-vl_sig_sum2e_b sig_sum2e_b 0 dc {vdd * (1 - (1 - st_clk) * st_en_sig)}
-vl_loop_in1 loop_in1 0 dc {vdd * max(st_clk, 1 - st_en_loop)}
-vl_loop_in1_b loop_in1_b 0 dc {vdd * (1 - max(st_clk, 1 - st_en_loop))}
-vl_loop_in2 loop_in2 0 dc {vdd * max((1 - st_clk), 1 - st_en_loop)}
-vl_loop_in2_b loop_in2_b 0 dc {vdd * (1 - max((1 - st_clk), 1 - st_en_loop))}
-vl_loop_lcm1 loop_lcm1 0 dc {vdd * st_clk * st_en_loop}
-vl_loop_lcm1_b loop_lcm1_b 0 dc {vdd * (1 - st_clk * st_en_loop)}
-vl_loop_lcm2 loop_lcm2 0 dc {vdd * (1 - st_clk) * st_en_loop}
-vl_loop_lcm2_b loop_lcm2_b 0 dc {vdd * (1 - (1 - st_clk) * st_en_loop)}
-vl_loop_rcm1e loop_rcm1e 0 dc {vdd * max(st_clk, 1 - st_en_loop)}
-vl_loop_rcm1e_b loop_rcm1e_b 0 dc {vdd * (1 - max(st_clk, 1 - st_en_loop))}
-vl_loop_rcm2e loop_rcm2e 0 dc {vdd * max((1 - st_clk), 1 - st_en_loop)}
-vl_loop_rcm2e_b loop_rcm2e_b 0 dc {vdd * (1 - max((1 - st_clk), 1 - st_en_loop))}
-vl_loop_sum1e loop_sum1e 0 dc {vdd * st_clk * st_en_loop}
-vl_loop_sum1e_b loop_sum1e_b 0 dc {vdd * (1 - st_clk * st_en_loop)}
-vl_loop_sum2e loop_sum2e 0 dc {vdd * (1 - st_clk) * st_en_loop}
-vl_loop_sum2e_b loop_sum2e_b 0 dc {vdd * (1 - (1 - st_clk) * st_en_loop)}
-vl_rst_q rst_q 0 dc {vdd * st_rst}
-vl_rst_q_b rst_q_b 0 dc {vdd * (1 - st_rst)}
-vl_tsel_q tsel_q 0 dc {vdd * st_tsel}
-vl_tsel_q_b tsel_q_b 0 dc {vdd * (1 - st_tsel)}
+* CLOCK AND MODE NETS
+* held static through the source resistances of the phase generator's own bench
+vclk clk_src 0 dc {vdd * st_clk}
+rclk clk_src clk 50
+ven_sig en_sig_src 0 dc {vdd * st_en_sig}
+ven_loop en_loop_src 0 dc {vdd * st_en_loop}
+vrst rst_src 0 dc {vdd * st_rst}
+vtsel tsel_src 0 dc {vdd * st_tsel}
+ren_sig en_sig_src en_sig 500
+ren_loop en_loop_src en_loop 500
+rrst rst_src rst 500
+rtsel tsel_src tsel 500
+
+* PHASE GENERATOR
+xclk clk en_sig en_loop rst tsel p1 p1_b p2 p2_b
++ sig_in1 sig_in1_b sig_lcm2 sig_lcm2_b sig_rcm1e sig_rcm1e_b sig_rcm2e sig_rcm2e_b
++ sig_sum1e sig_sum1e_b sig_sum2e sig_sum2e_b
++ loop_in1 loop_in1_b loop_in2 loop_in2_b loop_lcm1 loop_lcm1_b loop_lcm2 loop_lcm2_b
++ loop_rcm1e loop_rcm1e_b loop_rcm2e loop_rcm2e_b loop_sum1e loop_sum1e_b
++ loop_sum2e loop_sum2e_b rst_q rst_q_b tsel_q tsel_q_b vdd 0 clkgen
+
+* LATCH KEEPERS
+* The retiming latches keep either state in a static operating point, and the gmin stepping
+* that this fixture needs in every state erases nodesets. Each storage node is therefore tied
+* to the rail that the state needs (l1 stores the mode input, l2 and g its inverse). rkeep
+* outdrives the latch's own hold path, so the wrong state is no DC solution; at ff_cold it
+* stops being one below 10 to 15 kOhm. In the right state the node sits on that rail, and
+* the measurement fails a keeper that carries more than 100 nA.
+.param rkeep=5k ropen=1e15
+.func keeper(level) {level > 0.5 ? rkeep : ropen}
+rkeep_en_sig_l1_h xclk.en_sig_l1_store vdd {keeper(st_en_sig)} noisy=0
+rkeep_en_sig_l1_l xclk.en_sig_l1_store 0 {keeper(1 - st_en_sig)} noisy=0
+rkeep_en_loop_l1_h xclk.en_loop_l1_store vdd {keeper(st_en_loop)} noisy=0
+rkeep_en_loop_l1_l xclk.en_loop_l1_store 0 {keeper(1 - st_en_loop)} noisy=0
+rkeep_rst_l1_h xclk.rst_l1_store vdd {keeper(st_rst)} noisy=0
+rkeep_rst_l1_l xclk.rst_l1_store 0 {keeper(1 - st_rst)} noisy=0
+rkeep_tsel_l1_h xclk.tsel_l1_store vdd {keeper(st_tsel)} noisy=0
+rkeep_tsel_l1_l xclk.tsel_l1_store 0 {keeper(1 - st_tsel)} noisy=0
+rkeep_en_sig_l2_h xclk.en_sig_l2_store vdd {keeper(1 - st_en_sig)} noisy=0
+rkeep_en_sig_l2_l xclk.en_sig_l2_store 0 {keeper(st_en_sig)} noisy=0
+rkeep_en_loop_l2_h xclk.en_loop_l2_store vdd {keeper(1 - st_en_loop)} noisy=0
+rkeep_en_loop_l2_l xclk.en_loop_l2_store 0 {keeper(st_en_loop)} noisy=0
+rkeep_rst_g_h xclk.rst_g_store vdd {keeper(1 - st_rst)} noisy=0
+rkeep_rst_g_l xclk.rst_g_store 0 {keeper(st_rst)} noisy=0
+rkeep_tsel_g_h xclk.tsel_g_store vdd {keeper(1 - st_tsel)} noisy=0
+rkeep_tsel_g_l xclk.tsel_g_store 0 {keeper(st_tsel)} noisy=0
 
 * INPUT AND LOADS
 rinp vcm_src inp 500

@@ -33,7 +33,7 @@ xdut inp inn outp outn vcm iref clk en_sig en_loop rst tsel testp testn vdd 0 ke
 .control
 set num_threads=1
 save v(clk) v(testp) v(testn) v(outp) v(outn)
-tran 1n 25.65u
+tran 1n 18.85u
 linearize v(clk) v(testp) v(testn) v(outp) v(outn)
 set wr_singlescale
 set wr_vecnames

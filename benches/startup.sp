@@ -35,13 +35,17 @@ xdut inp inn outp outn vcm iref clk en_sig en_loop rst tsel testp testn vdd 0 ke
 
 .control
 set num_threads=1
-save v(clk) v(vdd) v(vcm) v(xdut.v1p) v(xdut.v1n) v(outp) v(outn)
-tran 1n 12.05u uic
-linearize v(clk) v(vdd) v(vcm) v(xdut.v1p) v(xdut.v1n) v(outp) v(outn)
+save v(clk) v(vdd) v(vcm_src) v(xdut.v1p) v(xdut.v1n) v(outp) v(outn)
+tran 1n 8.05u uic
+linearize v(clk) v(vdd) v(vcm_src) v(xdut.v1p) v(xdut.v1n) v(outp) v(outn)
+
+* common modes are judged against the reference source, because the switches that take
+* plates to vcm kick the pin side by tens of mV for a fraction of a ns at each edge
+let vcm_ref = v(vcm_src)
 let v1p = v(xdut.v1p)
 let v1n = v(xdut.v1n)
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat v(clk) v(vdd) v(vcm) v1p v1n v(outp) v(outn)
+wrdata startup.dat v(clk) v(vdd) vcm_ref v1p v1n v(outp) v(outn)
 .endc
 .end

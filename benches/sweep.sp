@@ -10,7 +10,7 @@ xstim in_p in_n vcm_src sweep_stimulus
 .control
 set num_threads=1
 save v(clk) v(inp) v(inn) v(outp) v(outn) v(vcm)
-tran 1n 28.3u 7.9u
+tran 1n 24.5u 3.9u
 
 linearize v(clk) v(inp) v(inn) v(outp) v(outn) v(vcm)
 set wr_singlescale

@@ -10,12 +10,12 @@ xstim in_p in_n vcm_src tone_stimulus
 .control
 set num_threads=1
 save v(clk) v(inp) v(inn) v(outp) v(outn) v(vcm) v(vdd) i(vdd)
-tran 1n 21.3u 7.9u
+tran 1n 17.3u 3.9u
 
 * RECORD WINDOW
-* periods 80 to 207 after the first rising edge at 50 ns
-meas tran vdd_avg avg v(vdd) from=8.05u to=20.85u
-meas tran idd_avg avg i(vdd) from=8.05u to=20.85u
+* periods 40 to 167 after the first rising edge at 50 ns
+meas tran vdd_avg avg v(vdd) from=4.05u to=16.85u
+meas tran idd_avg avg i(vdd) from=4.05u to=16.85u
 let power_mw = -1e3 * vdd_avg * idd_avg
 print power_mw
 

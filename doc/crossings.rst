@@ -64,20 +64,125 @@ integrator's estimated wire loads, before its layout key was set.
      - 0.73
      - 0.39
    * - start-up of both common modes (us), at most 5
-     - **10.1**
+     - 10.1 (1.40 with the fix below)
      - 1.27
      - 1.36
      - 1.01
 
-Every block works at every crossing but one: the start-up at ff_cold takes 10.1 us
-against the start-up row's 5 us. It is listed in ``signoff/pending`` as
-``crossing_startup`` and has not been mended.
+Every block works at every crossing. The start-up figure at ff_cold (10.1 us in this run,
+5.10 us in a later 8.05 us run) was a measurement fault, not a slow loop; see below.
 
-Not run:
+Start-up at ff_cold
+-------------------
 
-- The loop bench at the crossings gave no figure in this run, because it still held the
-  transistor phase generator, whose latches came out wrong (see
-  ``doc/failures/frozen_latches_lost.rst``). It has not been run again on the DC-line
-  fixture.
-- The tone bench at the worst crossing.
-- The mismatch spread of the loop margin and the two ratio readings over the 8 seeds.
+The start-up bench was rerun at ff_cold with the bias lines, both integrators' common
+modes, the CMFB's inner nodes and the phase lines saved (``build/xing/startup_probe``).
+The bias lines settle by 1.1 us. During the ramp the fold and cascode PMOS are in triode
+and the sinks barely conduct, so the outputs rise to 1.83 V and the CMFB's hold
+capacitor charges to 1.24 V. From 1.5 us every OTA device is saturated, and the output
+common-mode error then falls by 2/3 every period (620, 415, 276 mV and on to 19 mV
+at 2.2 us), which is the CMFB's 1:2 ratio of sampling to hold capacitance. That is the
+same start-up as at the locked corners.
+
+What the measurement caught was the vcm pin itself. At each rise of phase 2 the switches
+that take plates to vcm push about 150 fC into it, and with only the bench's 50 ohm and
+100 fF behind it the pin jumps by about 33 mV for 0.1 ns. At ff_cold that edge falls on
+the 1 ns grid of the record, and the measurement judged each common mode against the
+kicked pin, so the last caught kick set the figure. The bench now judges the common
+modes against the vcm source ahead of its 50 ohm (``doc/failures/startup_vcm_kick.rst``).
+A rerun at ff_cold on the schematic (``build/xing/startup_ff_cold_ref``) gave
+1.40 us.
+
+A circuit fix was also tried once, 5.9 pF of MIM decoupling from vcm to vss in the core
+(about 3,000 um2, patched copy under ``build/xing/startup_fix``). The kick fell to 14 mV
+and the old measurement read 1.31 us. It was not adopted; the pin's decoupling is left
+to the integrator of the part.
+
+Tone at the worst crossing
+--------------------------
+
+The block benches put ff_cold lowest in phase margin and start-up, so the tone bench ran
+there once, on the schematic (``build/xing/tone_ff_cold``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_cold
+     - Row
+   * - tone error against H(z)
+     - 0.133 %
+     - at most 5 %
+   * - THD
+     - -84.1 dB
+     - at most -60 dB
+   * - gain at 546.875 kHz
+     - -0.320 dB
+     -
+   * - supply power
+     - 2.87 mW
+     - at most 7.2 mW at tt
+
+Loop at the crossings
+---------------------
+
+The loop bench ran at each crossing on the schematic (``signoff sim
+benches/blocks/blocks.toml loop``), once with the switch states set by DC phase lines
+(run folders ``build/v1/before_loop_CROSSING``) and once with the transistor phase
+generator held in each state (``build/v1/after_loop_CROSSING``). Both gave the same
+margins to within 0.02 degree. The least phase margin over both OTAs, every
+switch state, differential and common mode:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - ff_cold
+     - ff_hot_low
+     - ss_rc_low
+     - ff_rc_high
+   * - OTA phase margin (deg), at least 60
+     - 72.7
+     - 75.8
+     - 76.4
+     - 79.2
+
+Every state's gate check passed, the latch keepers carried at most 8.2 nA, and every
+output common mode sat within 5 mV of vcm.
+
+Mismatch spread at typical
+--------------------------
+
+The loop bench and the ratio bench ran once over the sign-off's 8 fixed-seed mismatch
+samples at tt, with the extracted first integrator in the core
+(one ``signoff sim`` of ``benches/blocks/mismatch.toml`` into ``build/xing/mismatch``;
+``make mismatch`` repeats it).
+The loop bench then still set the switch states with DC phase lines.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Mean
+     - Standard deviation
+     - Least
+     - Most
+   * - OTA phase margin (deg)
+     - 74.64
+     - 0.54
+     - 73.78
+     - 75.49
+   * - ratio_int1 reading (%)
+     - -0.511
+     - 0.020
+     - -0.536
+     - -0.478
+   * - ratio_int2 reading (%)
+     - +0.073
+     - 0.015
+     - +0.050
+     - +0.097
+
+The least margin is the first OTA in its reset state in every sample. The first
+integrator's reading sits at -0.5 % in every sample with little spread, so it is a fixed
+error of the drawn array and its wiring, not mismatch. On the schematic it read -0.11 %.

@@ -28,7 +28,9 @@ list carries it.
        writes it beside the unit counts, and the integrators are wired from it.
      - ``tests/test_synth.py`` (charge-level simulation of the polarity table,
        and one failing case per flipped branch); the planted fault
-       ``tests/faults/j_uncrossed.patch`` against function_tt
+       ``tests/faults/j_uncrossed.patch`` against ratio_int2 (-199.7 % at tt
+       in a ``signoff sim`` run of the patched copy, with the extracted first
+       integrator)
    * - R2
      - In the loop bench the frozen switches leave summing nodes and the CMFB
        control net on capacitors only, so gmin sets them and an output can sit
@@ -174,16 +176,30 @@ list carries it.
        source, so a phase generator that parks the wrong branch in test hold
        would still pass ota_pm.
      - moderate
-     - Open. A fixture holding the transistor phase generator static, with
-       its latches steered by .nodeset, was built and run. At tt every state
-       came out right, but at ss_cold, ff_hot and three of the crossings the
-       direct Newton solve failed, gmin stepping dropped the nodesets and the
-       retiming latches settled in the wrong state (note
-       ``doc/failures/frozen_latches_lost.rst``). The benches are back on DC
-       lines, now written from the state parameters, and each state's gates
-       are checked against the generator's truth table.
-     - the gate check in ``kelbiq/measure.py`` and ``tests/test_loop.py``
-       (it checks the fixture, not the generator)
+     - The loop and noise benches now hold the transistor phase generator
+       static in each state, with clk through 50 Ohm and the mode nets through
+       500 Ohm. Nodesets could not set its retiming latches, because every
+       operating point of this fixture needs gmin stepping from 1 mS, where no
+       latch holds (stepping from 10 nS or 1 uS failed in most states, even
+       with DC phase lines). Each latch's storage node is therefore tied
+       through 5 kOhm to the rail that the state needs, as a DC aid. The wrong
+       state stops being a DC solution below 10 to 30 kOhm, depending on the
+       corner, as a transient started in the wrong state showed at the four
+       corners and three crossings (ff_rc_high has the transistors of
+       ff_hot and was not run). With 1 MOhm keepers the phase 2 state came out
+       wrong at ff_cold, and the gate check failed the row. In the right state
+       the keepers carry at most 8.2 nA (ff_hot). The measurement fails a
+       state whose gates are off their rails or whose keepers carry more than
+       100 nA. The earlier attempt is in the failure note "Frozen phase
+       generator lost its latch states".
+     - ``benches/loop.sp`` and ``benches/noise.sp``, with the gate and keeper
+       checks in ``kelbiq/measure.py`` (``tests/test_loop.py``,
+       ``tests/test_measure_noise.py``). Run once each with ``signoff sim``:
+       loop at the four corners and the four crossings, noise at the four
+       corners, and loop in the first-integrator configuration at the four
+       corners. Every state was right, and ota_pm moved by less than 0.1
+       degree from the DC-line fixture. The mismatch samples and a whole
+       ``signoff run`` were not run.
    * - V2
      - The noise estimate spread each phase's sampled noise flat over 0 to
        fs/2 and kept 20 %, although noise left on v1 is shaped lowpass by the

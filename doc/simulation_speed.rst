@@ -1,68 +1,128 @@
 Simulation speed
 ================
 
-The tone bench at tt (schematic) was run alone in ngspice 45, one thread, from the
-deck that ``signoff run`` writes, with the current cells (338-transistor phase
-generator, lvt signal switches). It took 302.6 s of user CPU time for 21.3 us of
-simulated time, so about 14.2 s per simulated us. That figure includes loading the
-kit's models and the operating point, which are a few seconds of it.
+Almost all of CI's time goes to transient runs of the whole filter in ngspice, one
+thread each. The 338-transistor phase generator is most of the devices that ngspice
+evaluates at every time point, and its edges set the time step. All benches ask for a
+1 ns maximum step.
 
-The benches ask for a 1 ns maximum step. On a 2 us scratch run of the tone deck at tt,
-with an earlier cut of the cells, 0.2 ns took 1.7 times as long as 1 ns and moved the
-integrator outputs' averages by less than 1 mV, so the benches keep 1 ns. The tone and sweep benches save nothing before 7.9 us.
+Rate per simulated microsecond
+------------------------------
 
-Per bench and corner, from a whole ``signoff run`` of this state of the design with
-``-j 7`` (wall time of each run while the cores were busy, so close to its CPU time):
+A 6 us scratch copy of the tone deck at tt (``build/speed/``, not kept), run four at a
+time on the eight cores with ``rusage all``, gave these analysis times:
+
+.. list-table::
+   :header-rows: 1
+
+   * - First integrator
+     - Transistors in it
+     - Analysis time for 6 us
+   * - schematic
+     - 63 (multi-finger instances)
+     - 204.5 s
+   * - Magic's extraction, one device a finger
+     - 308
+     - 345.3 s
+   * - the same extraction with each transistor's fingers joined
+     - 64
+     - 235.7 s
+   * - fingers joined, capacitors under 1 fF dropped
+     - 64
+     - 237.5 s
+
+So the schematic core runs at about 34 s of CPU per simulated us on this machine, and
+Magic's netlist costs 1.7 times that. Joining the fingers (``python3 -m kelbiq.fingers``,
+run by ``make extracted``) brings the extracted core to 1.15 times the schematic, while
+dropping the small coupling capacitors saves nothing. The joined netlist keeps every
+capacitor of Magic's extraction and gives each transistor its summed width, areas and
+perimeters with nf set to the finger count, as the schematic's devices have them. The
+kit's mismatch parameters scale with 1/sqrt(l w mult), so one joined device draws the
+same spread as its fingers drawn apart would on average. ``signoff`` matches the joined
+netlist against the schematic with netgen before it simulates it.
+
+An earlier note gave 14.2 s per us for the schematic. That was on the machine of an
+earlier run, and the last landed CI run (3773 s against 1644 s before) shows the same
+factor of about 2.3, so the host, not the design, changed. The design between those
+runs differs only by the first integrator's wire estimates, and the old netlist ran the
+same 3 us scratch deck in 110 s against 93 s now.
+
+Step control
+------------
+
+On a 2 us scratch run with an earlier cut of the cells, 0.2 ns took 1.7 times as long as
+1 ns and moved the integrator outputs' averages by less than 1 mV. A 5 ns maximum step
+saved 13 % of the time on the 3 us deck, but the whole tone run at tt then read THD at
+-91.2 dB against -97.2 dB with 1 ns (function error 0.1421 % against 0.1409 %, power
+equal). Both are far inside the THD row, but the harmonic figure moved by 6 dB, so the
+benches keep 1 ns. Gear integration took 35 % longer than the trapezoidal rule.
+
+Bench lengths
+-------------
+
+The tone and sweep start from an operating point, so their records need only the
+filter's own decay after the input starts. Its poles lie at a radius of about 0.64 a
+sample, so 40 periods leave less than 2e-8 of the start. Each bench was run at tt on the
+schematic with its old length and a shorter one, the pairs side by side:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Old record, figures
+     - New record, figures
+     - CPU time, old / new
+   * - tone
+     - 80 settling periods: 0.1404 %, -94.13 dB, 2.7168 mW
+     - 30 periods: 0.1408 %, -94.12 dB, 2.7168 mW
+     - 896 / 705 s
+   * - sweep
+     - 80 periods: -0.0063 dB, 0.99767 MHz, 39.130 dB
+     - 30 periods: -0.0060 dB, 0.99763 MHz, 39.130 dB
+     - 1112 / 962 s
+   * - startup
+     - 12.05 us: 1.1615 us
+     - 8.05 us: 1.1615 us
+     - 538 / 338 s
+   * - ratio
+     - 25 normal-mode cycles first: -0.114 %, +0.129 %
+     - 8 cycles: -0.114 %, +0.086 %
+     - 580 / 394 s
+
+The benches now use 40 settling periods, which sits between the two; a third tone run
+at tt with 40 gave 0.1409 %, -97.17 dB and 2.7168 mW. The THD figures at -94 to -97 dB
+move by a few dB between runs that should agree, which is the floor of the simulation,
+30 dB below the THD row. The second ratio reading moved by 0.04 %, because the level-0
+reading of the second integrator kept 0.2 mV of the normal-mode run that came before
+the reset; that is 4 % of the row's width. The start-up record still shows a start-up
+past the 5 us row and leaves 10 periods after it for the offset.
+
+CI
+--
+
+With the extracted first integrator in every bench, a whole ``signoff run`` of the models
+configuration holds these runs:
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Simulated time
-     - One run
      - Runs in a sign-off
    * - tone
-     - 21.3 us
-     - 280 to 410 s
+     - 17.3 us
      - 4 corners, 8 mismatch samples, 1 for the planted fault
    * - sweep
-     - 28.3 us
-     - 420 to 510 s
+     - 24.5 us
      - 4 corners
    * - startup
-     - 12.05 us
-     - 150 to 230 s
+     - 8.05 us
      - 4 corners, 8 mismatch samples
    * - ratio
-     - 25.65 us at 2.5 MHz
-     - about 170 s
+     - 18.85 us at 2.5 MHz
      - 4 corners
    * - loop, noise
-     - AC and noise only
-     - under 10 s
+     - AC and noise only, about 0.5 to 2 minutes a run with the phase generator held
      - 4 corners each
 
-That is about 150 CPU minutes. The spec check took 22 minutes of that run and the
-planted fault, one more tone run, about 6 minutes. The tone runs for mismatch (thd_mismatch) and the start-up runs for
-mismatch (offset) are about half of it. On a 2-core machine the same run would take
-about an hour and a half.
-
-A clean-clone ``.ci/run`` of the same design took 1873 s on 8 cores: the spec check
-1480 s, the planted fault 363 s, and the installs, netlists and Python tests under a
-minute. That is a little over the 30 minutes aimed at. The time goes to the tone and
-start-up mismatch runs and the 28 us sweep; a two-core machine would need about an
-hour and a half.
-
-With the extracted first integrator
------------------------------------
-
-The drawn first integrator extracts to 498 devices (Magic writes one device a finger)
-and 554 capacitors. One tone run at tt with it in the core
-(``signoff sim signoff/kelbiq.toml tone --corner tt --samples 0``) took 916 s of user CPU
-time for 21.3 us, about 43 s per simulated us, while three other ngspice runs shared the
-eight cores. That is three times the schematic's 14.2 s per us; it was not repeated on an
-idle machine, so the share due to the other runs is not known. The bench lengths were
-not changed. In a clean-clone CI run with the extracted cell in every bench of the
-models configuration, the first tone and sweep runs had each used 23 minutes of CPU
-without finishing when the run was stopped, so the whole run would not have fitted CI's
-limit. The models configuration went back to the schematic first integrator.
+The two configurations run side by side (``make signoff``).

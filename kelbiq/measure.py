@@ -293,7 +293,7 @@ def _last_exit(time, deviation):
 
 
 def startup(data, case):
-    time, clock, vdd, vcm, v1p, v1n, outp, outn = waves(data, "clk", "vdd", "vcm", "v1p", "v1n", "outp", "outn")
+    time, clock, vdd, vcm, v1p, v1n, outp, outn = waves(data, "clk", "vdd", "vcm_ref", "v1p", "v1n", "outp", "outn")
     final = vdd[-1]
     if final < 0.5:
         raise MeasureError(f"vdd ends at {final:.3f} V, so the supply never came up")
@@ -464,6 +464,10 @@ def _show(figures):
 
 PROBE_VECTORS = ("v_voltage", "i_voltage", "v_current", "i_current")
 GATE_TOLERANCE = 0.1  # share of the supply
+KEEPER_LIMIT_A = 1e-7  # a latch held off its state draws vdd / rkeep, over 300 uA
+
+# Retiming latches of the phase generator that the frozen fixture ties to their state
+KEEPERS = ("en_sig_l1", "en_loop_l1", "rst_l1", "tsel_l1", "en_sig_l2", "en_loop_l2", "rst_g", "tsel_g")
 
 # Mode-net levels of each frozen state (clk high is phase 1)
 LOOP_STATES = {
@@ -533,12 +537,31 @@ def check_gates(voltages, state):
         raise MeasureError(f"{state}: {', '.join(wrong)} not at the rail the state needs")
 
 
+def check_keepers(currents, state):
+    """Fail when a latch keeper of the frozen state carries current, and return the largest
+    magnitude. A keeper only carries current while its latch is off the state's rail."""
+    missing = [latch for latch in KEEPERS if f"keep_{latch}" not in currents]
+    if missing:
+        raise MeasureError(f"{state}: no keeper current for {', '.join(missing)}")
+    magnitudes = {latch: abs(currents[f"keep_{latch}"]) for latch in KEEPERS}
+    heavy = [latch for latch, current in magnitudes.items() if not current <= KEEPER_LIMIT_A]
+    if heavy:
+        raise MeasureError(f"{state}: the keepers of {', '.join(heavy)} carry more than {KEEPER_LIMIT_A:g} A")
+    return max(magnitudes.values())
+
+
+def check_state(folder, state):
+    """Gate check and keeper check of one frozen state; returns the largest keeper current."""
+    folder = pathlib.Path(folder)
+    check_gates(read_values(folder / f"gates_{state}.txt"), state)
+    return check_keepers(read_values(folder / f"keepers_{state}.txt", voltages=False), state)
+
+
 def read_loop(folder, amplifiers=(1, 2)):
     """Loop gains from the loop bench's files loop_STATE_OTA_MODE.dat, each holding the
-    probe quantities of the voltage and current runs, after the state's gate check."""
+    probe quantities of the voltage and current runs."""
     joined = {}
     for state in LOOP_STATES:
-        check_gates(read_values(pathlib.Path(folder) / f"gates_{state}.txt"), state)
         for amplifier in amplifiers:
             for mode in ("dm", "cm"):
                 name = f"{state}_{amplifier}_{mode}"
@@ -558,16 +581,16 @@ def read_loop(folder, amplifiers=(1, 2)):
 
 def run(bench, folder, case_path, amplifiers=(1, 2)):
     if bench == "loop":
-        _show(loop(read_loop(folder, amplifiers)))
+        keeper = max(check_state(folder, state) for state in LOOP_STATES)
+        _show({**loop(read_loop(folder, amplifiers)), "keeper_na": 1e9 * keeper})
         return
     if bench == "noise":
-        for state in ("phase1", "phase2"):
-            check_gates(read_values(pathlib.Path(folder) / f"gates_{state}.txt"), state)
+        keeper = max(check_state(folder, state) for state in ("phase1", "phase2"))
         values = read_values(pathlib.Path(folder) / "noise_sampled.txt", voltages=False)
         temp = os.environ.get("SIGNOFF_TEMP")
         if temp is None:
             raise MeasureError("no temperature (SIGNOFF_TEMP is not set)")
-        _show(noise(values, synth.load()["units"], float(temp)))
+        _show({**noise(values, synth.load()["units"], float(temp)), "keeper_na": 1e9 * keeper})
         return
     data = read_wrdata(pathlib.Path(folder) / f"{bench}.dat")
 

@@ -18,7 +18,7 @@ INPUT_DELAY = 4e-9
 LATE_INPUT_DELAY = 10e-9
 INPUT_EDGE = 1e-9
 OUTPUT_LEAD = 2e-9
-SETTLE_PERIODS = 80
+SETTLE_PERIODS = 40
 SPARE_PERIODS = 2
 
 # TONE
@@ -47,11 +47,11 @@ LEVELS = (-0.12, 0.12)
 RESET_CYCLES = 4
 ACCUMULATE_CYCLES = 8
 HOLD_CYCLES = 3
-NORMAL_CYCLES = 25  # the part runs as a filter first, as after power-up with tmode low
+NORMAL_CYCLES = 8  # the part runs as a filter first, as after power-up with tmode low
 READ_WINDOW = 20e-9
 
 # START-UP
-STARTUP_STOP = 12e-6
+STARTUP_STOP = 8e-6
 RAMP = 1e-6
 
 

@@ -169,3 +169,10 @@ def write_gates(folder, state, rail=1.8, wrong=()):
         volts = rail * (1 - level if net in wrong else level)
         lines.append(f"v({net}) = {volts:.6e}")
     (folder / f"gates_{state}.txt").write_text("\n".join(lines) + "\n")
+
+
+def write_keepers(folder, state, currents=None):
+    """Keeper currents of the state's latches, 1 pA each but those given."""
+    currents = {latch: 1e-12 for latch in measure.KEEPERS} | (currents or {})
+    lines = [f"keep_{latch} = {current:.6e}" for latch, current in currents.items()]
+    (folder / f"keepers_{state}.txt").write_text("\n".join(lines) + "\n")

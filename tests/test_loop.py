@@ -133,6 +133,7 @@ def write_loop_files(folder, margins, real=False):
     loop with the margin named for it (62 degrees where none is named)."""
     for state in measure.LOOP_STATES:
         synthetic.write_gates(folder, state)
+        synthetic.write_keepers(folder, state)
         for amplifier in (1, 2):
             for mode in ("dm", "cm"):
                 name = f"{state}_{amplifier}_{mode}"
@@ -225,6 +226,46 @@ def test_garbled_gate_file_fails(tmp_path, capsys):
     (tmp_path / "gates_phase2.txt").write_text("v(vdd) = 1.8\np1 is high\n")
     assert measure.main(["loop", "--dir", str(tmp_path)]) == 1
     assert "line 2 is not" in capsys.readouterr().err
+
+
+# KEEPER CHECK
+@pytest.mark.parametrize("order", [(3e-12, 8.2e-8), (8.2e-8, 3e-12)])
+def test_largest_keeper_current_in_both_orders(tmp_path, capsys, order):
+    write_loop_files(tmp_path, {})
+    synthetic.write_keepers(tmp_path, "phase2", {"rst_l1": -order[0]})
+    synthetic.write_keepers(tmp_path, "testhold", {"tsel_g": order[1]})
+    assert measure.main(["loop", "--dir", str(tmp_path)]) == 0
+    shown = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(shown["keeper_na"]) == pytest.approx(82.0, rel=1e-5)
+
+
+@pytest.mark.parametrize("current", [2e-7, -2e-7, float("nan")])
+def test_keeper_carrying_current_fails(tmp_path, capsys, current):
+    write_loop_files(tmp_path, {})
+    synthetic.write_keepers(tmp_path, "reset", {"rst_g": current})
+    assert measure.main(["loop", "--dir", str(tmp_path)]) == 1
+    assert "reset: the keepers of rst_g carry more than" in capsys.readouterr().err
+
+
+def test_missing_keeper_fails(tmp_path, capsys):
+    write_loop_files(tmp_path, {})
+    (tmp_path / "keepers_phase1.txt").write_text("keep_en_sig_l1 = 1e-12\nkeep_rst_l1 = 1e-12\n")
+    assert measure.main(["loop", "--dir", str(tmp_path)]) == 1
+    assert "phase1: no keeper current for en_loop_l1, tsel_l1" in capsys.readouterr().err
+
+
+def test_missing_keeper_file_fails(tmp_path, capsys):
+    write_loop_files(tmp_path, {})
+    (tmp_path / "keepers_testhold.txt").unlink()
+    assert measure.main(["loop", "--dir", str(tmp_path)]) == 1
+    assert "keepers_testhold.txt: no such file" in capsys.readouterr().err
+
+
+def test_garbled_keeper_file_fails(tmp_path, capsys):
+    write_loop_files(tmp_path, {})
+    (tmp_path / "keepers_reset.txt").write_text("keep_rst_g = 1e-12\nkeep_tsel_g = small\n")
+    assert measure.main(["loop", "--dir", str(tmp_path)]) == 1
+    assert "keepers_reset.txt: line 2 has no number" in capsys.readouterr().err
 
 
 def test_first_amplifier_alone(tmp_path, capsys):

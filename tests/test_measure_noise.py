@@ -88,6 +88,7 @@ def test_ktc_figure():
 def write_noise(folder, lines):
     for state in ("phase1", "phase2"):
         synthetic.write_gates(folder, state)
+        synthetic.write_keepers(folder, state)
     (folder / "noise_sampled.txt").write_text("\n".join(lines) + "\n")
 
 
@@ -113,3 +114,11 @@ def test_noise_in_a_wrong_state_fails(tmp_path, capsys, monkeypatch):
     synthetic.write_gates(tmp_path, "phase2", wrong=("sig_lcm2",))
     assert measure.main(["noise", "--dir", str(tmp_path)]) == 1
     assert "phase2: sig_lcm2 not at the rail" in capsys.readouterr().err
+
+
+def test_noise_with_a_latch_off_its_state_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    write_noise(tmp_path, [f"{name} = 1e-09" for name in measure.NOISE_NAMES])
+    synthetic.write_keepers(tmp_path, "phase1", {"en_loop_l2": -3.4e-4})
+    assert measure.main(["noise", "--dir", str(tmp_path)]) == 1
+    assert "phase1: the keepers of en_loop_l2 carry more than" in capsys.readouterr().err

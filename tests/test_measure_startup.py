@@ -33,7 +33,7 @@ def record(tmp_path, first, second, offset=0.003, end=None):
     waves = {
         "clk": synthetic.clock(rises, CASE["period"] / 2, end),
         "vdd": supply,
-        "vcm": vcm,
+        "vcm_ref": vcm,
         "v1p": vcm + first,
         "v1n": vcm + first,
         "outp": vcm + second + 0.5 * output,
@@ -93,7 +93,7 @@ def test_supply_that_never_rises_fails(tmp_path):
     zero = synthetic.constant(0.0, end)
     rises, output = differential(CASE, end, 0.0)
     waves = {
-        "clk": synthetic.clock(rises, CASE["period"] / 2, end), "vdd": zero, "vcm": zero,
+        "clk": synthetic.clock(rises, CASE["period"] / 2, end), "vdd": zero, "vcm_ref": zero,
         "v1p": zero, "v1n": zero, "outp": zero, "outn": zero,
     }
     data = measure.read_wrdata(synthetic.write(tmp_path / "startup.dat", waves))

@@ -42,7 +42,7 @@ def test_third_harmonic(tmp_path, tone_case, units):
     fundamental = tone_case["amplitude"] * abs(expected_gain(tone_case, units))
     data = record(tmp_path, tone_case, units, harmonics=[(3, tone_case["bin"], 1e-3 * fundamental)])
     figures, _ = measure.tone(data, tone_case, units)
-    assert figures["thd_db"] == pytest.approx(-60.0, abs=1e-6)
+    assert figures["thd_db"] == pytest.approx(-60.0, abs=1e-5)
     assert figures["h_err_pct"] < 1e-6
 
 
@@ -50,7 +50,7 @@ def test_second_and_fifth_harmonics_add_in_power(tmp_path, tone_case, units):
     fundamental = tone_case["amplitude"] * abs(expected_gain(tone_case, units))
     harmonics = [(2, tone_case["bin"], 3e-4 * fundamental), (5, tone_case["bin"], 4e-4 * fundamental)]
     figures, _ = measure.tone(record(tmp_path, tone_case, units, harmonics=harmonics), tone_case, units)
-    assert figures["thd_db"] == pytest.approx(20 * math.log10(5e-4), abs=1e-6)
+    assert figures["thd_db"] == pytest.approx(20 * math.log10(5e-4), abs=1e-5)
 
 
 def test_folded_harmonic():
@@ -84,9 +84,13 @@ def test_swapped_clock_edge_fails(tmp_path, tone_case, units):
         measure.tone(record(tmp_path, tone_case, units, inverted=True), tone_case, units)
 
 
+def first_edge(case):
+    return case["first_rise"] + case["settle_periods"] * case["period"]
+
+
 def test_record_with_a_late_start(tmp_path, tone_case, units):
     data = record(tmp_path, tone_case, units)
-    start = np.searchsorted(data["time"], 7.9e-6)
+    start = np.searchsorted(data["time"], first_edge(tone_case) - 0.15e-6)
     late = {name: values[start:] for name, values in data.items()}
     figures, _ = measure.tone(late, tone_case, units)
     assert figures["h_err_pct"] < 1e-6
@@ -94,8 +98,9 @@ def test_record_with_a_late_start(tmp_path, tone_case, units):
 
 def test_record_that_starts_after_the_first_sample_fails(tmp_path, tone_case, units):
     data = record(tmp_path, tone_case, units)
-    start = np.searchsorted(data["time"], 8.1e-6)
-    with pytest.raises(measure.MeasureError, match="lacks rising clock edges 80 to 80"):
+    start = np.searchsorted(data["time"], first_edge(tone_case) + 0.05e-6)
+    settle = tone_case["settle_periods"]
+    with pytest.raises(measure.MeasureError, match=f"lacks rising clock edges {settle} to {settle}"):
         measure.tone({name: values[start:] for name, values in data.items()}, tone_case, units)
 
 

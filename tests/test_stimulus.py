@@ -61,7 +61,7 @@ def test_tone_levels(written, units):
     assert np.abs(x - expected).max() < 1e-8
     gain = abs(synth.h_syn(np.exp(2j * np.pi * 7 / 128), units))
     assert 2 * case["amplitude"] * gain == pytest.approx(0.8, abs=1e-9)
-    assert case["settle_periods"] >= 80 and case["samples"] == 128 and case["bin"] == 7
+    assert case["settle_periods"] >= 40 and case["samples"] == 128 and case["bin"] == 7
     assert case["stop_time"] >= case["first_rise"] + periods * case["period"] - 1e-12
 
 
@@ -100,7 +100,7 @@ def test_sweep_tones(written):
     assert np.allclose(spectrum[case["bins"]], case["amplitudes"], atol=1e-8)
     others = np.delete(spectrum, case["bins"])
     assert others.max() < 1e-8
-    assert case["settle_periods"] >= 80 and case["samples"] == 200
+    assert case["settle_periods"] >= 40 and case["samples"] == 200
 
 
 def test_sweep_swings(written, units):
@@ -138,7 +138,7 @@ def sequence(folder, vdd=synthetic.VDD):
     return sources, case, rises, latched
 
 
-LEAD = 25
+LEAD = 8
 
 
 def test_ratio_states(written):
@@ -198,6 +198,7 @@ def test_ratio_levels_follow_vdd(written):
 # START-UP
 def test_startup_case(written):
     case = json.loads((written / "startup.json").read_text())
-    assert case["stop_time"] >= 12e-6
+    # a start-up past the 5 us row must still show, with the offset periods after it
+    assert case["stop_time"] >= case["ramp"] + 5e-6 + 10 * case["period"]
     assert case["ramp"] == 1e-6
     assert case["period"] == 100e-9 and case["output_lead"] == 2e-9

@@ -12,6 +12,9 @@ At those corners the direct solve did not converge (not with 50,000 iterations e
 nor with nodesets on every top-level node), and gmin stepping, which ngspice tries next,
 starts from a large conductance on every node that erases the latch state.
 
-Fix. None yet. The benches went back to DC phase lines written from the state
-parameters, and the gate check holds them to the generator's truth table. The check
-fails a state that comes out wrong, so a fixture that loses a latch cannot pass a row.
+Fix. Each retiming latch's storage node is tied through 5 kOhm to the rail that the
+state needs. At the seven corners where it was tried, the wrong state stops being a DC
+solution below 10 to 30 kOhm. In the right state the keepers carry leakage only, at most
+8.2 nA at ff_hot, and the measurement fails a state whose keepers carry more than 100 nA
+or whose gates are off their rails. With 1 MOhm keepers the phase 2 state still came out
+wrong at ff_cold, and the gate check failed the row.

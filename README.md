@@ -39,39 +39,54 @@ its own extraction.
 
 ## Results
 
-The schematic figures come from one `signoff run signoff/kelbiq.toml` made on the
-schematic with the estimated wire loads of the first integrator still in
-`spice/int1.spice` (leaf cells from xschem, no layout). That was the last run before the
-drawn cell replaced those estimates. The typical column is tt (1.8 V, 27 C); the worst
-column is the worst of tt, ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 85 C) and ff_hot
-(1.9 V, 85 C), with resistors and capacitors high at ss and low at ff.
+Two runs make the table. The schematic columns come from one `signoff run
+signoff/kelbiq.toml` made with every block as a schematic and the estimated wire loads of
+the first integrator still in `spice/int1.spice`, the last run before the drawn cell
+replaced those estimates (its benches were then longer; see `doc/simulation_speed.rst`).
+The extracted columns come from the models configuration as it stands, with Magic's
+extraction of the drawn first integrator in the core (fingers joined, every capacitor
+kept) and the other blocks as schematics: one `signoff run signoff/kelbiq.toml -j 8` gave
+the tone, loop, ratio, noise and thd_mismatch figures (its sweep runs reached the
+30-minute time-out while other simulations shared the cores, and its start-up runs were
+stopped when the start-up bench changed), and one
+`signoff sim signoff/kelbiq.toml sweep startup -j 8` gave the rest. The typical column
+is tt (1.8 V, 27 C); the worst column is the worst of tt, ss_cold (1.7 V, -40 C),
+ss_hot (1.7 V, 85 C) and ff_hot (1.9 V, 85 C), with resistors and capacitors high at ss
+and low at ff.
 
-The extracted column holds what has run with the extracted first integrator: ota_pm from
-`signoff run signoff/int1.toml` (the drawn cell alone, loaded by the schematic second
-integrator), and the tone rows at tt from one
-`signoff sim signoff/kelbiq.toml tone --corner tt --samples 0` with the extracted cell in
-the core. The models configuration does not judge the extracted core in CI, because its
-benches took more than three times as long there (`signoff/pending`, row
-`kelbiq_extracted`).
+| row | limit | schematic, tt | schematic, worst | extracted, tt | extracted, worst |
+|---|---|---|---|---|---|
+| function_tt, tone error against H(z) at 546.875 kHz | at most 5 % | 0.14 % | | 0.53 % | |
+| function, the same at every corner | at most 5 % | 0.14 % | 0.17 %, ss_hot | 0.53 % | 0.61 %, ff_hot |
+| gain_100k, passband gain at 100 kHz | within 0.3 dB of 0 dB | -0.006 dB | -0.008 dB, ss_cold | -0.003 dB | -0.005 dB, ss_hot |
+| f3db, -3 dB frequency | 0.97 to 1.03 MHz | 0.9976 MHz | 0.9971 MHz, ff_hot | 0.9938 MHz | 0.9930 MHz, ff_hot |
+| atten_4m, attenuation at 4 MHz | at least 34 dB | 39.13 dB | 39.13 dB, tt | 38.97 dB | 38.95 dB, ff_hot |
+| thd, 0.8 Vppd at 546.875 kHz | at most -60 dB | -93.6 dB | -84.0 dB, ss_cold | -90.5 dB | -83.1 dB, ss_cold |
+| thd_mismatch, 8 seeded samples at tt | at most -60 dB | | -90.1 dB, sample 8 | | -90.4 dB, sample 7 |
+| ota_pm, least over both OTAs, all four switch states | at least 60 deg | 77.5 deg | 74.8 deg, ff_hot | 74.5 deg | 72.6 deg, ff_hot |
+| ratio_int1, G/D from the test-mode reading | within 1 % | -0.11 % | -0.14 %, ss_hot | -0.51 % | -0.58 %, ff_hot |
+| ratio_int2, J/B from the test-mode reading | within 1 % | +0.13 % | +0.24 %, ff_hot | +0.08 % | +0.16 %, ff_hot |
+| power, supply power | at most 7.2 mW | 2.72 mW | | 2.70 mW | |
+| startup, common modes settled after a 1 us ramp | at most 5 us | 1.16 us | 1.36 us, ss_cold | 1.16 us | 1.40 us, ss_cold |
+| noise (stretch), 10 kHz to 1 MHz, estimate from .noise | at most 250 uVrms | 206 uVrms | 244 uVrms, ff_hot | 197 uVrms | 233 uVrms, ff_hot |
+| offset (reported), output offset before trim | none | | -7.8 to +6.5 mV, mean plus or minus 3 sigma of 8 samples at tt | | -14.5 to +8.6 mV, mean plus or minus 3 sigma of 8 samples at tt |
+| model_agree, thd_model | | | | | model not written yet |
+| logic_bench, logic_reset, flow_route, flow_setup, flow_hold | | | | | sequencer not written yet |
 
-| row | limit | schematic, tt | schematic, worst | extracted |
-|---|---|---|---|---|
-| function_tt, tone error against H(z) at 546.875 kHz | at most 5 % | 0.14 % | | 0.53 % at tt |
-| function, the same at every corner | at most 5 % | 0.14 % | 0.17 %, ss_hot | 0.53 % at tt |
-| gain_100k, passband gain at 100 kHz | within 0.3 dB of 0 dB | -0.006 dB | -0.008 dB, ss_cold | not run |
-| f3db, -3 dB frequency | 0.97 to 1.03 MHz | 0.9976 MHz | 0.9971 MHz, ff_hot | not run |
-| atten_4m, attenuation at 4 MHz | at least 34 dB | 39.13 dB | 39.13 dB, tt | not run |
-| thd, 0.8 Vppd at 546.875 kHz | at most -60 dB | -93.6 dB | -84.0 dB, ss_cold | -94.3 dB at tt |
-| thd_mismatch, 8 seeded samples at tt | at most -60 dB | | -90.1 dB, sample 8 | not run |
-| ota_pm, least over both OTAs, all four switch states | at least 60 deg | 77.5 deg | 74.8 deg, ff_hot | 74.5 deg at tt, 72.5 deg worst (ff_hot), first OTA only |
-| ratio_int1, G/D from the test-mode reading | within 1 % | -0.11 % | -0.14 %, ss_hot | not run |
-| ratio_int2, J/B from the test-mode reading | within 1 % | +0.13 % | +0.24 %, ff_hot | not run |
-| power, supply power | at most 7.2 mW | 2.72 mW | | 2.70 mW at tt |
-| startup, common modes settled after a 1 us ramp | at most 5 us | 1.16 us | 1.36 us, ss_cold | not run |
-| noise (stretch), 10 kHz to 1 MHz, estimate from .noise | at most 250 uVrms | 206 uVrms | 244 uVrms, ff_hot | not run |
-| offset (reported), output offset before trim | none | | -7.8 to +6.5 mV, mean plus or minus 3 sigma of 8 samples at tt | not run |
-| model_agree, thd_model | | | | model not written yet |
-| logic_bench, logic_reset, flow_route, flow_setup, flow_hold | | | | sequencer not written yet |
+The drawn first integrator on its own (`signoff run signoff/int1.toml`, the cell loaded
+by the schematic second integrator) gives ota_pm of 74.5 deg at tt and 72.5 deg at
+ff_hot for its OTA, on Magic's netlist with one device a finger. The margins kept after
+extraction, at the worst corner, are 72.6 deg of phase margin (aim at least 65), THD of
+-83.1 dB (aim at most -70), f-3dB within 0.71 % of 1.00 MHz (aim 1 %) and gain at
+100 kHz within 0.005 dB (aim 0.1 dB). The first integrator's ratio reads -0.51 % at tt
+drawn against -0.11 % on the schematic, between -0.46 % and -0.58 % at the four corners,
+and within 0.03 % of -0.51 % over the 8 mismatch samples (`doc/crossings.rst`), so the
+drawn cell adds a fixed error of about 0.4 %. Its cause has not been traced yet.
+
+The extracted ota_pm and noise figures were read with the switch states set by DC phase
+lines. The same benches holding the transistor phase generator in each state, as they do
+now, gave the same figures to within 0.01 deg and 0.02 uVrms at the four corners
+(`doc/design_review.rst`, V1).
 
 The schematic ota_pm and noise figures come from separate `signoff sim` runs of the loop
 and noise benches (tt, then ss_cold and ff_hot), because the reference run had the loop
@@ -82,9 +97,9 @@ comparison, switch kT/C alone with 50 fF units gives 109 uVrms at 27 C by hand (
 samplings of G and C into D, and of A, F and J into B, each period, shaped the same way).
 
 The ratio bench drives the mode controls itself until the sequencer exists. The block
-benches and start-up ran at the crossings beyond the locked corners (`doc/crossings.rst`);
-start-up at ff, 1.9 V and -40 C misses its 5 us and is listed. The open items and their
-reasons are in `signoff/pending`.
+benches, the loop bench, start-up and one tone ran at the crossings beyond the locked
+corners, and the loop margin and ratio readings over the 8 mismatch samples, all outside
+CI (`doc/crossings.rst`). The open items and their reasons are in `signoff/pending`.
 
 ## Layout
 
@@ -146,14 +161,17 @@ breaks the exact synthesis.
 
 `make` netlists the leaf cells, synthesises the capacitor set and runs the tone and
 sweep benches at typical. `make layout` draws the first integrator with Magic into
-`build/layout/`. `make blocks` and `make crossings` run the block benches through
-`signoff sim` at the locked corners and at the crossings, outside CI. `make check` runs
-the Python tests and `signoff run` on every configuration in `signoff/`. `.ci/run`
-installs what the checks use and calls `make check`.
+`build/layout/`, and `make extracted` extracts it and joins each transistor's fingers
+for the models configuration. `make blocks`, `make crossings` and `make mismatch` run
+block benches, the crossings and the mismatch spread through `signoff sim`, outside CI.
+`make check` runs the Python tests and `signoff run` on every configuration in
+`signoff/`, the two side by side. `.ci/run` installs what the checks use and calls
+`make check`.
 
 The project needs these tools on the machine: ngspice, xschem, Magic, the SKY130 kit under
 `PDK_ROOT`, Python 3 with numpy, scipy and pytest, and `signoff`, the sign-off command.
-Only a `signoff run` whose last line is SIGNOFF PASS is signed off. In the clean-clone CI
-run, `signoff/int1.toml` (the drawn first integrator alone) ends in SIGNOFF PASS and
-`signoff/kelbiq.toml` in SIGNOFF OPEN, so KELBIQ as a whole is not signed off. Anything not met yet is listed, with its
-reason, in `signoff/pending`.
+Only a `signoff run` whose last line is SIGNOFF PASS is signed off. `signoff/int1.toml`
+(the drawn first integrator alone) is meant to end in SIGNOFF PASS and
+`signoff/kelbiq.toml` in SIGNOFF OPEN, because the model, sequencer and flow rows are
+not built, so KELBIQ as a whole is not signed off. Anything not met yet is listed, with
+its reason, in `signoff/pending`.
