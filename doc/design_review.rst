@@ -233,12 +233,14 @@ list carries it.
    * - W2
      - The extracted first integrator can push CI past 30 minutes.
      - serious
-     - Open. With the extracted cell in the core a tone run at tt had used
-       23 minutes of CPU, unfinished, against 280 to 410 s on the schematic,
-       so the models configuration still judges the schematic first
-       integrator and the extracted core is pending (``kelbiq_extracted``).
-       The drawn cell is judged extracted in ``signoff/int1.toml``. CI prints
-       its wall and CPU time.
+     - Partly fixed. The models configuration simulates Magic's extraction
+       with each transistor's fingers joined (1.15 times the schematic's cost
+       instead of 1.7 times), the records were shortened against runs of the
+       old length, the two configurations run side by side and the circuit
+       fault reruns the ratio bench. The clean-clone CI run still took 2984 s
+       on 8 cores, because this machine runs ngspice about 2.3 times slower
+       than the machine of the earlier 1644 s run. CI prints its wall and CPU
+       time.
      - ``doc/simulation_speed.rst``
    * - W3
      - A 6.5 um MIM pitch leaves no room for an isolated bottom plate's via2.

@@ -125,4 +125,12 @@ configuration holds these runs:
      - AC and noise only, about 0.5 to 2 minutes a run with the phase generator held
      - 4 corners each
 
-The two configurations run side by side (``make signoff``).
+The two configurations run side by side (``make signoff``). A clean-clone ``.ci/run`` of
+this design, with an empty HOME and the eight cores to itself, took 2984 s of wall time
+and 353 CPU minutes. The models configuration's spec check took 2632 s and its planted
+fault, four ratio runs, 294 s; the first integrator's configuration (DRC, LVS,
+extraction and four loop runs) finished inside that time. The longest single runs were
+the four sweeps at about 17 minutes of CPU each and the tone runs at about 13 minutes, so
+the run is still over the 30 minutes aimed at. The phase generator is most of what
+ngspice evaluates, so a generator with fewer transistors is what would bring the run
+under it; the mismatch runs and corners are rows and stay.

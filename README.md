@@ -43,14 +43,11 @@ Two runs make the table. The schematic columns come from one `signoff run
 signoff/kelbiq.toml` made with every block as a schematic and the estimated wire loads of
 the first integrator still in `spice/int1.spice`, the last run before the drawn cell
 replaced those estimates (its benches were then longer; see `doc/simulation_speed.rst`).
-The extracted columns come from the models configuration as it stands, with Magic's
-extraction of the drawn first integrator in the core (fingers joined, every capacitor
-kept) and the other blocks as schematics: one `signoff run signoff/kelbiq.toml -j 8` gave
-the tone, loop, ratio, noise and thd_mismatch figures (its sweep runs reached the
-30-minute time-out while other simulations shared the cores, and its start-up runs were
-stopped when the start-up bench changed), and one
-`signoff sim signoff/kelbiq.toml sweep startup -j 8` gave the rest. The typical column
-is tt (1.8 V, 27 C); the worst column is the worst of tt, ss_cold (1.7 V, -40 C),
+The extracted columns come from the clean-clone CI run of this design (`.ci/run`, one
+`signoff run signoff/kelbiq.toml`), with Magic's extraction of the drawn first
+integrator in the core (fingers joined, every capacitor kept) and the other blocks as
+schematics; two earlier runs of the same design outside CI gave the same figures. The
+typical column is tt (1.8 V, 27 C); the worst column is the worst of tt, ss_cold (1.7 V, -40 C),
 ss_hot (1.7 V, 85 C) and ff_hot (1.9 V, 85 C), with resistors and capacitors high at ss
 and low at ff.
 
@@ -83,9 +80,9 @@ drawn against -0.11 % on the schematic, between -0.46 % and -0.58 % at the four 
 and within 0.03 % of -0.51 % over the 8 mismatch samples (`doc/crossings.rst`), so the
 drawn cell adds a fixed error of about 0.4 %. Its cause has not been traced yet.
 
-The extracted ota_pm and noise figures were read with the switch states set by DC phase
-lines. The same benches holding the transistor phase generator in each state, as they do
-now, gave the same figures to within 0.01 deg and 0.02 uVrms at the four corners
+The extracted ota_pm and noise figures come from the loop and noise benches holding the
+transistor phase generator in each state. The earlier fixture with DC phase lines gave
+the same figures to within 0.01 deg and 0.02 uVrms at the four corners
 (`doc/design_review.rst`, V1).
 
 The schematic ota_pm and noise figures come from separate `signoff sim` runs of the loop
@@ -166,12 +163,13 @@ for the models configuration. `make blocks`, `make crossings` and `make mismatch
 block benches, the crossings and the mismatch spread through `signoff sim`, outside CI.
 `make check` runs the Python tests and `signoff run` on every configuration in
 `signoff/`, the two side by side. `.ci/run` installs what the checks use and calls
-`make check`.
+`make check`. The clean-clone CI run took 2984 s on 8 cores and 353 CPU minutes, over
+the 30 minutes aimed at (`doc/simulation_speed.rst`).
 
 The project needs these tools on the machine: ngspice, xschem, Magic, the SKY130 kit under
 `PDK_ROOT`, Python 3 with numpy, scipy and pytest, and `signoff`, the sign-off command.
-Only a `signoff run` whose last line is SIGNOFF PASS is signed off. `signoff/int1.toml`
-(the drawn first integrator alone) is meant to end in SIGNOFF PASS and
+Only a `signoff run` whose last line is SIGNOFF PASS is signed off. In the clean-clone
+CI run `signoff/int1.toml` (the drawn first integrator alone) ended in SIGNOFF PASS and
 `signoff/kelbiq.toml` in SIGNOFF OPEN, because the model, sequencer and flow rows are
 not built, so KELBIQ as a whole is not signed off. Anything not met yet is listed, with
 its reason, in `signoff/pending`.
