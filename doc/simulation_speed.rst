@@ -63,7 +63,8 @@ Bench lengths
 The tone and sweep start from an operating point, so their records need only the
 filter's own decay after the input starts. Its poles lie at a radius of about 0.64 a
 sample, so 40 periods leave less than 2e-8 of the start. Each bench was run at tt on the
-schematic with its old length and a shorter one, the pairs side by side:
+schematic with its old length and a shorter one, the pairs side by side (``signoff sim``
+into ``build/speed/r_base_BENCH`` and ``build/speed/r_short_BENCH``, not kept):
 
 .. list-table::
    :header-rows: 1
@@ -90,7 +91,7 @@ schematic with its old length and a shorter one, the pairs side by side:
      - 580 / 394 s
 
 The benches now use 40 settling periods, which sits between the two; a third tone run
-at tt with 40 gave 0.1409 %, -97.17 dB and 2.7168 mW. The THD figures at -94 to -97 dB
+at tt with 40 (``build/speed/tt_ref``, schematic) gave 0.1409 %, -97.17 dB and 2.7168 mW. The THD figures at -94 to -97 dB
 move by a few dB between runs that should agree, which is the floor of the simulation,
 30 dB below the THD row. The second ratio reading moved by 0.04 %, because the level-0
 reading of the second integrator kept 0.2 mV of the normal-mode run that came before
@@ -133,4 +134,10 @@ extraction and four loop runs) finished inside that time. The longest single run
 the four sweeps at about 17 minutes of CPU each and the tone runs at about 13 minutes, so
 the run is still over the 30 minutes aimed at. The phase generator is most of what
 ngspice evaluates, so a generator with fewer transistors is what would bring the run
-under it; the mismatch runs and corners are rows and stay.
+under it; the mismatch runs and corners are rows and stay. The miss is listed in
+``signoff/pending`` as ``ci_time``.
+
+An earlier whole run outside CI, made while other simulations shared the cores, lost its
+four sweeps to ``signoff``'s default time-out of 30 minutes a run. The tone, sweep, ratio
+and start-up benches now allow 60 minutes a run, which the runs in CI, at 17 minutes of
+CPU at most, do not come near.
