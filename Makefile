@@ -13,7 +13,7 @@ CROSSINGS = ff_cold,ff_hot_low,ss_rc_low,ff_rc_high
 BLOCK_BENCHES = clkgen ota_ac ota_step tg_ron
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist synthesis schematics stimulus filter layout extracted blocks crossings mismatch check test signoff clean
+.PHONY: all netlist synthesis schematics stimulus filter layout extracted blocks crossings mismatch sequencer model logic flow datasheet check test signoff clean
 
 all: synthesis netlist filter
 
@@ -80,13 +80,45 @@ crossings: netlist build/synthesis.json
 mismatch: netlist extracted build/synthesis.json
 	signoff sim benches/blocks/mismatch.toml loop ratio -j $(JOBS) --out build/mismatch
 
+# REAL-NUMBER MODEL
+comma := ,
+
+build/model/ideal.params: build/synthesis.json kelbiq/model_bench.py
+	$(PYTHON) -m kelbiq.model_bench ideal $@
+
+# the model bench at the locked corners, then each corner's response and THD spectrum
+model: netlist extracted build/synthesis.json
+	signoff sim signoff/kelbiq.toml model --corner $(LOCKED_CORNERS) -j 4 --samples 0 --out build/model/runs
+	for corner in $(subst $(comma), ,$(LOCKED_CORNERS)); do \
+	  $(PYTHON) -m kelbiq.model_bench datasheet build/model/runs/spec/model/$$corner/model.params build/model/$$corner || exit 1; \
+	done
+
+# SEQUENCER
+# synthesised onto the kit's cells for the top's transistor benches
+sequencer: build/sequencer/sequencer.spice
+
+build/sequencer/sequencer.spice: rtl/sequencer.sv kelbiq/cellnet.py kelbiq/cellnet.tcl
+	$(PYTHON) -m kelbiq.cellnet rtl/sequencer.sv build/sequencer
+
+logic:
+	bash rtl/logic.sh
+
+flow:
+	bash flow/run.sh
+
+# DATASHEET
+# the model's curves at every corner and the top's start-up at tt, then the plots
+datasheet: model sequencer
+	signoff sim signoff/kelbiq.toml startup --corner tt --samples 0 --out build/datasheet
+	$(PYTHON) doc/plots/datasheet_png.py
+
 # CHECKS
 check: test signoff
 
 test: build/synthesis.json
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist layout extracted
+signoff: netlist layout extracted sequencer build/model/ideal.params
 	@mkdir -p build/logs; pids=""; \
 	for config in $(CONFIGS); do \
 	  signoff run $$config -j $(JOBS) > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \

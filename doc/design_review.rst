@@ -5,7 +5,8 @@ The plan was reviewed before any circuit work by reviewers who got only the
 specification and the plan. They worked concrete cases by hand and with short
 numeric models, and ran no circuit simulation. A second reading of the plan
 against the specification added S1 to S4, a review of the first whole filter
-added V1 to V3, and a review of the layout plan added W1 to W4. Each row gives
+added V1 to V3, a review of the layout plan added W1 to W4, and a review of the
+plan for the sequencer, the top and the model added X1 to X6. Each row gives
 the failing case, how much it matters, what was changed, and the test or run that covers it now. Where
 the covering part is not built yet, the row names that part and the pending
 list carries it.
@@ -255,6 +256,62 @@ list carries it.
      - The README's schematic column names the run made before the wire loads
        were removed.
      - README results table
+   * - X1
+     - The block bench holds the loop open, so v2 follows 0.125 v1(n) plus
+       0.3125 v1(n-1) and reaches only 0.34 V while v1 reaches 0.77 V. The
+       THD record drives the second OTA to 0.40 V, beyond the fitted data.
+     - moderate
+     - None needed for the bench as built. The I steps at the staircase's
+       turns carry v2 further, and ``blocks.dat`` of the tt model run reaches
+       +-0.479 V on v2 and +-0.83 V on v1, beyond the 0.40 V of the THD record.
+     - the model bench; the range was read from one run at tt only
+   * - X2
+     - model.f3db_err_pct cannot see a wrong hand-off. A model with no gain
+       and no settling error reads 0.32 % against a 66 dB circuit, and one
+       with a gain ten times too low 1.4 %, both inside 2 %.
+     - moderate
+     - None. The specification defines the agreement on the -3 dB frequency.
+       The bench prints each integrator's fitted gain and settled fraction at
+       every corner beside the figure, and the planted fault
+       (``tests/faults/f_extra_unit.patch``) shows that the comparison catches
+       a capacitor the model does not know.
+     - the model bench's printed fits; the f_extra_unit fault (+5.5 % at tt)
+   * - X3
+     - The settled fraction is read as a voltage against the end of the next
+       hold, which counts charge still in flight that the hold recovers. It
+       overstates the loss about 2 to 4 times against normal mode, and an
+       input step moves INT2's hold value through I.
+     - moderate
+     - INT2 uses only cycles in which the input does not step. The
+       overstatement stays, and is bounded: the fitted settling moves the
+       model's -3 dB frequency by -0.04 % at tt, so four times that is 0.16 %
+       of the 2 % allowed.
+     - ``doc/model.rst``; the model bench
+   * - X4
+     - CI was already 353 CPU minutes. The model bench adds about 9 to 12 CPU
+       minutes a corner, and its planted fault four more runs, about 430 CPU
+       minutes in all, near an hour of wall time.
+     - moderate
+     - The sequencer netlist carries only the kit cells it uses. The model's
+       transistor record is 8.25 us instead of the sweep's 24.5 us. The CI
+       time stays an unmet aim in ``signoff/pending``.
+     - ``.ci/run`` prints wall and CPU time
+   * - X5
+     - A start-up record that begins before the start-up time the row allows
+       (5 us) cannot measure it, and even-order distortion adds a DC term to
+       the offset as large as the second harmonic (0.4 mV at -60 dBc).
+     - minor
+     - START_UP_FIX
+     - START_UP_COVER
+   * - X6
+     - The stock flow's yosys re-encodes the state one-hot, so the unused
+       codes vanish and a forced all-zero state ends in DONE, not IDLE.
+     - minor
+     - The state register carries ``fsm_encoding = "none"``, and the top's
+       netlist is synthesised with ``-nofsm``.
+     - ``rtl/sequencer_tb.sv`` deposits codes 5 to 7 into the RTL; a
+       gate-level run of the routed netlist was made once outside CI without
+       the unused-code cases
 
 One statement of the plan did not hold when the synthesis was written: it says that an
 unswitched branch does not invert, but an unswitched capacitor into a virtual ground

@@ -12,7 +12,8 @@ from kelbiq import synth
 
 CM_LIMIT = 0.020
 SETTLE_BAND = 0.020
-OFFSET_PERIODS = 10
+LOGIC_LOW = 0.3  # share of the supply
+LOGIC_HIGH = 0.7
 INPUT_SAMPLE = 0.4  # share of the period after the rising edge
 CORNER_DROP_DB = 3.01
 HARMONICS = range(2, 10)
@@ -20,8 +21,8 @@ HARMONICS = range(2, 10)
 CASE_KEYS = {
     "tone": ("period", "first_rise", "output_lead", "settle_periods", "samples", "bin"),
     "sweep": ("period", "first_rise", "output_lead", "settle_periods", "samples", "passband_bin", "corner_bins", "stop_bin"),
-    "ratio": ("levels", "accumulate_cycles", "read_times", "window"),
-    "startup": ("period", "output_lead"),
+    "ratio": ("levels", "accumulate_cycles", "read_times", "window", "check_times", "tlvl", "tdone"),
+    "startup": ("period", "first_rise", "output_lead", "settle_periods", "samples", "bin"),
 }
 
 
@@ -159,15 +160,19 @@ def numbered_edges(time, clock, case, needed):
     return np.array([found[number] for number in needed])
 
 
-def held_samples(data, case):
-    """x(n) late in phase 1 and y(n) at the end of phase 2, for the record's periods."""
-    time, clock, inp, inn, outp, outn, vcm = waves(data, "clk", "inp", "inn", "outp", "outn", "vcm")
+def sample_times(time, clock, case):
+    """Times at which x(n) and y(n) are read, for the record's periods."""
     first, count = case["settle_periods"], case["samples"]
     edges = numbered_edges(time, clock, case, range(first, first + count + 1))
 
     # the pin kicks when the phase-1 switches open at the falling edge, so x is read before
-    input_times = edges[:-1] + INPUT_SAMPLE * case["period"]
-    output_times = edges[1:] - case["output_lead"]
+    return edges[:-1] + INPUT_SAMPLE * case["period"], edges[1:] - case["output_lead"]
+
+
+def held_samples(data, case):
+    """x(n) late in phase 1 and y(n) at the end of phase 2, for the record's periods."""
+    time, clock, inp, inn, outp, outn, vcm = waves(data, "clk", "inp", "inn", "outp", "outn", "vcm")
+    input_times, output_times = sample_times(time, clock, case)
     x = at(time, inp - inn, input_times)
     y = at(time, outp - outn, output_times)
     common = at(time, (outp + outn) / 2 - vcm, output_times[:1])[0]
@@ -203,20 +208,26 @@ def thd_db(spectrum, fundamental, harmonics=HARMONICS):
 
 
 def ratio_at(x_spectrum, y_spectrum, place):
-    if abs(x_spectrum[place]) < 1e-9 * np.abs(x_spectrum).max():
+    if abs(x_spectrum[place]) <= 1e-9 * np.abs(x_spectrum).max():
         raise MeasureError(f"the input has no tone at bin {place}")
     return y_spectrum[place] / x_spectrum[place]
 
 
 # BENCHES
+def h_error_pct(x_spectrum, y_spectrum, place, units):
+    """100 |H_meas - H_syn| / |H_syn| at one bin of a coherent record."""
+    measured = ratio_at(x_spectrum, y_spectrum, place)
+    expected = synth.h_syn(np.exp(2j * np.pi * place / len(x_spectrum)), units)
+    return 100 * abs(measured - expected) / abs(expected), measured
+
+
 def tone(data, case, units):
     x, y, common = held_samples(data, case)
     place = case["bin"]
     x_spectrum, y_spectrum = np.fft.fft(x), np.fft.fft(y)
-    measured = ratio_at(x_spectrum, y_spectrum, place)
-    expected = synth.h_syn(np.exp(2j * np.pi * place / len(x)), units)
+    error, measured = h_error_pct(x_spectrum, y_spectrum, place, units)
     figures = {
-        "h_err_pct": 100 * abs(measured - expected) / abs(expected),
+        "h_err_pct": error,
         "thd_db": thd_db(y_spectrum, place),
         "gain_db": 20 * math.log10(abs(measured)),
         "cm_first_mv": 1e3 * common,
@@ -253,13 +264,40 @@ def sweep(data, case, units):
     return figures, common
 
 
+def check_sequence(data, case):
+    """Fail unless tlvl and tdone show the case's sequence at each of its check times."""
+    time, vdd, tlvl, tdone = waves(data, "vdd", "tlvl", "tdone")
+    moments = case["check_times"]
+    if not moments or not len(moments) == len(case["tlvl"]) == len(case["tdone"]):
+        raise MeasureError("the case's check_times, tlvl and tdone differ in length or are empty")
+    rail = at(time, vdd, moments)
+    if np.any(rail < 0.5):
+        raise MeasureError("the supply is below 0.5 V at a check time")
+    for name, wave, expected in (("tlvl", tlvl, case["tlvl"]), ("tdone", tdone, case["tdone"])):
+        shares = at(time, wave, moments) / rail
+        for cycle, (share, wanted) in enumerate(zip(shares, expected)):
+            if LOGIC_LOW < share < LOGIC_HIGH:
+                raise MeasureError(f"{name} sits at {share:.2f} of the supply in cycle {cycle}")
+            if int(share >= LOGIC_HIGH) != wanted:
+                raise MeasureError(f"{name} is {int(share >= LOGIC_HIGH)} in cycle {cycle}, the sequence has {wanted}")
+
+
 def ratio(data, case, units):
-    time, testp, testn, outp, outn = waves(data, "testp", "testn", "outp", "outn")
+    check_sequence(data, case)
+    time, testp, testn, outp, outn, vcm = waves(data, "testp", "testn", "outp", "outn", "vcm")
     low, high = case["levels"]
     if high == low:
         raise MeasureError("the two levels are equal")
     count = case["accumulate_cycles"]
     width = case["window"]
+    for moment in case["read_times"]:
+        for name, common in (("test pins", (testp + testn) / 2 - vcm), ("outputs", (outp + outn) / 2 - vcm)):
+            offset = window_mean(time, common, moment, width)
+            if abs(offset) > CM_LIMIT:
+                raise MeasureError(
+                    f"the {name}' common mode is {offset * 1e3:+.1f} mV from vcm at the read at "
+                    f"{moment * 1e6:.3f} us, beyond {CM_LIMIT * 1e3:.0f} mV"
+                )
     first = [window_mean(time, testp - testn, moment, width) for moment in case["read_times"]]
     second = [window_mean(time, outp - outn, moment, width) for moment in case["read_times"]]
 
@@ -292,8 +330,11 @@ def _last_exit(time, deviation):
     return time[last] + fraction * (time[last + 1] - time[last])
 
 
-def startup(data, case):
-    time, clock, vdd, vcm, v1p, v1n, outp, outn = waves(data, "clk", "vdd", "vcm_ref", "v1p", "v1n", "outp", "outn")
+def startup(data, case, units=None):
+    """Start-up time of both common modes from the ramp, and the held tone's record at the
+    end: its DC term (the offset) and its error against H(z)."""
+    time, clock, vdd, vcm, inp, inn, v1p, v1n, outp, outn = waves(
+        data, "clk", "vdd", "vcm_ref", "inp", "inn", "v1p", "v1n", "outp", "outn")
     final = vdd[-1]
     if final < 0.5:
         raise MeasureError(f"vdd ends at {final:.3f} V, so the supply never came up")
@@ -308,12 +349,17 @@ def startup(data, case):
     settled = None not in exits
     finish = max(exits) if settled else time[-1]
 
-    edges = rising_edges(time, clock, case["period"])
-    if edges.size < OFFSET_PERIODS + 1:
-        raise MeasureError(f"the record has {edges.size} rising clock edges and needs {OFFSET_PERIODS + 1}")
-    output_times = edges[-OFFSET_PERIODS:] - case["output_lead"]
-    offset = float(np.mean(at(time, outp - outn, output_times)))
-    figures = {"settle_us": max(finish - ramp_done, 0.0) * 1e6, "vos_mv": offset * 1e3}
+    # a coherent tone has no DC term, so the record's mean is the offset
+    input_times, output_times = sample_times(time, clock, case)
+    x = at(time, inp - inn, input_times)
+    y = at(time, outp - outn, output_times)
+    x_spectrum, y_spectrum = np.fft.fft(x), np.fft.fft(y)
+    error, _ = h_error_pct(x_spectrum, y_spectrum, case["bin"], synth.load()["units"] if units is None else units)
+    figures = {
+        "settle_us": max(finish - ramp_done, 0.0) * 1e6,
+        "vos_mv": float(np.mean(y)) * 1e3,
+        "h_err_pct": error,
+    }
     return figures, settled
 
 
@@ -595,14 +641,14 @@ def run(bench, folder, case_path, amplifiers=(1, 2)):
     data = read_wrdata(pathlib.Path(folder) / f"{bench}.dat")
 
     case = _case(bench, case_path)
+    units = synth.load()["units"]
     if bench == "startup":
-        figures, settled = startup(data, case)
+        figures, settled = startup(data, case, units)
         _show(figures)
         if not settled:
             print("startup: the output common mode did not settle before the end of the record")
         return
 
-    units = synth.load()["units"]
     if bench == "ratio":
         _show(ratio(data, case, units))
         return

@@ -38,21 +38,26 @@ PHASE_SEED = 7
 # TEST MODE
 TEST_PERIOD = 400e-9
 TEST_EDGE = 0.3e-9
-CLOCK_STOP = 2e-6
-LEVEL_DELAY = 0.5e-6
+CLOCK_STOP = 0.4e-6  # low time of a stopped cycle
+LEVEL_DELAY = 0.1e-6  # from the falling edge of a stopped cycle
 LEVEL_EDGE = 100e-9
-MODE_DELAY = 100e-9
 MODE_EDGE = 1e-9
 LEVELS = (-0.12, 0.12)
+ARM_CYCLES = 2  # rising edges that retime the rise of tmode
 RESET_CYCLES = 4
 ACCUMULATE_CYCLES = 8
 HOLD_CYCLES = 3
-NORMAL_CYCLES = 8  # the part runs as a filter first, as after power-up with tmode low
+NORMAL_CYCLES = 1  # the part runs as a filter first, as after power-up with tmode low
+READ_DELAY = 100e-9  # from the rising edge, in phase 1
 READ_WINDOW = 20e-9
+RECORD_TAIL = 200e-9  # after the last rising edge
 
 # START-UP
-STARTUP_STOP = 8e-6
 RAMP = 1e-6
+STARTUP_SETTLE_PERIODS = 40
+STARTUP_SAMPLES = 32
+STARTUP_BIN = 3
+STARTUP_OUTPUT_PEAK = 0.2
 
 
 # SPICE TEXT
@@ -186,75 +191,106 @@ def sweep_case(units):
 
 # TEST MODE
 def ratio_sequence():
-    """Clock edges, the state that the circuit sees in each cycle, and the level changes."""
+    """Rising clock edges, the sequencer's state from each edge, the level changes and the reads.
+
+    tmode rises in the low half of the last normal cycle, two edges arm the sequencer and
+    the third enters the first reset. The clock stops low in the first reset cycle of
+    each level while the tester applies the level that tlvl shows.
+    """
     one_level = ["reset"] * RESET_CYCLES + ["accumulate"] * ACCUMULATE_CYCLES + ["hold"] * HOLD_CYCLES
-    seen = ["normal"] * NORMAL_CYCLES + one_level * len(LEVELS)
-    stopped = [NORMAL_CYCLES, NORMAL_CYCLES + len(one_level)]
+    states = ["normal"] * (NORMAL_CYCLES + ARM_CYCLES) + one_level * len(LEVELS) + ["done"]
+    first_reset = NORMAL_CYCLES + ARM_CYCLES
+    stopped = [first_reset, first_reset + len(one_level)]
 
     rises = [FIRST_RISE]
-    for cycle in range(len(seen)):
+    for cycle in range(len(states) - 1):
         low = CLOCK_STOP if cycle in stopped else TEST_PERIOD / 2
         rises.append(rises[-1] + TEST_PERIOD / 2 + low)
     level_times = [rises[cycle] + TEST_PERIOD / 2 + LEVEL_DELAY for cycle in stopped]
-    read_times = [rises[cycle] + TEST_PERIOD / 4 for cycle in (NORMAL_CYCLES + len(one_level) - 1, len(seen) - 1)]
-    return rises, seen, level_times, read_times
+
+    # level 0 in its last hold cycle, level 1 once tdone is high
+    read_cycles = (first_reset + len(one_level) - 1, len(states) - 1)
+    read_times = [rises[cycle] + READ_DELAY for cycle in read_cycles]
+    return rises, states, level_times, read_times
 
 
 def ratio_include():
-    rises, seen, level_times, read_times = ratio_sequence()
+    rises, states, level_times, read_times = ratio_sequence()
 
     clock = [(0.0, 0.0)]
-    for rise in rises[:-1]:
+    for rise in rises:
         fall = rise + TEST_PERIOD / 2
         clock += [(rise, 0.0), (rise + TEST_EDGE, "{vdd}"), (fall, "{vdd}"), (fall + TEST_EDGE, 0.0)]
 
-    # The phase generator captures the modes at the falling edge and applies them from
-    # phase 2, so the state of cycle k is driven in cycle k - 1 and holds from the falling
-    # edge of cycle k - 1 to that of cycle k. Each read falls in the high half of the last
-    # hold cycle, before the next state is captured.
-    driven = seen[1:] + seen[-1:]
-    modes = {}
-    high = {"rst": ("reset",), "en_sig": ("accumulate", "normal"), "tsel": ("hold",), "en_loop": ("normal",)}
-    for signal, states in high.items():
-        values = ["{vdd}" if step in states else 0.0 for step in driven]
-        starts = [rise + MODE_DELAY for rise in rises[:-1]]
-        modes[signal] = staircase(values, starts, MODE_EDGE, initial="{vdd}" if seen[0] in states else 0.0)
+    # tmode rises halfway through the low half of the last normal cycle, clear of both edges
+    mode_rise = rises[NORMAL_CYCLES - 1] + 3 * TEST_PERIOD / 4
+    mode = [(0.0, 0.0), (mode_rise, 0.0), (mode_rise + MODE_EDGE, "{vdd}")]
 
     level = staircase([value / 2 for value in LEVELS], level_times, LEVEL_EDGE)
-    lines = [f"* {NOTE}", ".subckt ratio_stimulus clk p n ref en_sig en_loop rst tsel"]
+    lines = [f"* {NOTE}", ".subckt ratio_stimulus clk p n ref tmode"]
     lines += pwl_source("vclk", "clk", "0", clock)
     lines += pwl_source("vp", "p", "ref", level)
     lines += pwl_source("vn", "n", "ref", [(moment, -value) for moment, value in level])
-    for signal, points in modes.items():
-        lines += pwl_source(f"v{signal}", signal, "0", points)
+    lines += pwl_source("vtmode", "tmode", "0", mode)
     lines.append(".ends")
+
+    # tlvl and tdone as the tester sees them in phase 1 of every cycle
+    tlvl, level = [], 0
+    for cycle, state in enumerate(states):
+        if state == "reset" and states[cycle - 1] not in ("normal", "reset"):
+            level += 1
+        tlvl.append(level)
+    check_times = [rise + READ_DELAY for rise in rises]
+    tdone = [int(state == "done") for state in states]
 
     case = {
         "comment": NOTE,
         "clock_period": TEST_PERIOD,
         "first_rise": FIRST_RISE,
         "levels": list(LEVELS),
+        "arm_cycles": ARM_CYCLES,
         "reset_cycles": RESET_CYCLES,
         "accumulate_cycles": ACCUMULATE_CYCLES,
         "hold_cycles": HOLD_CYCLES,
         "normal_cycles": NORMAL_CYCLES,
+        "tmode_rise": mode_rise,
+        "level_times": level_times,
         "read_times": read_times,
         "window": READ_WINDOW,
-        "stop_time": rises[-1],
+        "check_times": check_times,
+        "tlvl": tlvl,
+        "tdone": tdone,
+        "stop_time": rises[-1] + RECORD_TAIL,
     }
     return "\n".join(lines) + "\n", case
 
 
 # START-UP
-def startup_case():
-    return {
+def startup_case(units=None):
+    """Timing of the start-up bench, with its tone's amplitude when the units are given."""
+    periods = STARTUP_SETTLE_PERIODS + STARTUP_SAMPLES + 1
+    case = {
         "comment": NOTE,
         "period": PERIOD,
         "first_rise": FIRST_RISE,
+        "input_delay": INPUT_DELAY,
         "output_lead": OUTPUT_LEAD,
         "ramp": RAMP,
-        "stop_time": STARTUP_STOP,
+        "settle_periods": STARTUP_SETTLE_PERIODS,
+        "samples": STARTUP_SAMPLES,
+        "bin": STARTUP_BIN,
+        "stop_time": FIRST_RISE + periods * PERIOD,
     }
+    if units is not None:
+        gain = abs(synth.h_syn(np.exp(2j * np.pi * STARTUP_BIN / STARTUP_SAMPLES), units))
+        case["amplitude"] = STARTUP_OUTPUT_PEAK / gain
+    return case
+
+
+def startup_input(case):
+    """Held tone of the start-up bench, one sample a period from the first rising edge on."""
+    periods = case["settle_periods"] + case["samples"] + 1
+    return case["amplitude"] * np.sin(2 * np.pi * case["bin"] * np.arange(periods) / case["samples"])
 
 
 # COMMAND LINE
@@ -277,7 +313,9 @@ def write_cases(folder, units):
     (folder / "ratio.sp").write_text(include)
     json_file("ratio", ratio)
 
-    json_file("startup", startup_case())
+    startup = startup_case(units)
+    (folder / "startup.sp").write_text(differential_include("startup_stimulus", input_points(startup_input(startup))))
+    json_file("startup", startup)
     return tone, sweep, ratio
 
 

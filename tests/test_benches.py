@@ -49,3 +49,67 @@ def test_tone_power_window_is_the_record():
     for low, high in windows:
         assert seconds(low) == pytest.approx(begin, abs=1e-12)
         assert seconds(high) == pytest.approx(end, abs=1e-12)
+
+
+def test_startup_power_window_is_the_record():
+    settings = case("startup")
+    begin = settings["first_rise"] + settings["settle_periods"] * settings["period"]
+    end = begin + settings["samples"] * settings["period"]
+    windows = re.findall(r"^meas tran \w+ avg \S+ from=(\S+) to=(\S+)$", deck("startup"), re.MULTILINE)
+    assert len(windows) == 2
+    for low, high in windows:
+        assert seconds(low) == pytest.approx(begin, abs=1e-12)
+        assert seconds(high) == pytest.approx(end, abs=1e-12)
+
+
+# TOP AND TEST CONTROL
+def instances(text, cell):
+    return [line.split() for line in text.splitlines() if line.startswith("x") and line.split()[-1] == cell]
+
+
+@pytest.mark.parametrize("bench", ["ratio", "startup"])
+def test_benches_hold_the_top_with_its_sequencer(bench):
+    text = deck(bench)
+    [top] = instances(text, "kelbiq")
+    assert ".include build/sequencer/sequencer.spice" in text
+    assert not instances(text, "kelbiq_core")
+    pins = "inp inn outp outn vcm iref clk tmode testp testn tlvl tdone vdd vss".split()
+    assert len(top) == len(pins) + 2
+
+
+def test_startup_leaves_tmode_open():
+    # nothing but the top and a leakage towards vdd reaches tmode
+    netlist = deck("startup").split(".control")[0].splitlines()[1:]
+    devices = [line.split() for line in netlist if line[:1].isalpha()]
+    touching = [fields for fields in devices if "tmode" in fields[1:-1]]
+    assert [fields[0] for fields in touching] == ["ileak", "xdut"]
+    assert touching[0][1:] == ["vdd", "tmode", "10n"]
+
+
+def test_ratio_drives_tmode_through_a_resistance():
+    text = deck("ratio")
+    assert re.search(r"^rtmode tmode_src tmode \S+$", text, re.MULTILINE)
+    [stimulus] = instances(text, "ratio_stimulus")
+    assert "tmode_src" in stimulus
+
+
+def test_top_pull_down_and_loads():
+    text = (ROOT / "spice" / "kelbiq.spice").read_text()
+    [pull_down] = [line.split() for line in text.splitlines() if line.startswith("xmpd")]
+    assert pull_down[1:5] == ["tmode", "vdd", "vss", "vss"]
+    assert pull_down[5] == "sky130_fd_pr__nfet_01v8"
+    settings = dict(field.split("=") for field in pull_down[6:])
+    assert float(settings["L"]) >= 10 * float(settings["W"])
+    assert {"ad", "as", "pd", "ps"} <= set(settings)
+    for net, load in [("tmode", "20f"), ("tlvl", "20f"), ("tdone", "20f"), ("en_sig", "100f"),
+                      ("en_loop", "100f"), ("rst", "100f"), ("tsel", "100f")]:
+        assert re.search(rf"^cw_{net} {net} vss {load}$", text, re.MULTILINE), net
+
+
+def test_sequencer_power_window_holds_whole_periods():
+    windows = re.findall(r"^meas tran \w+ \w+ \S+ from=(\S+) to=(\S+)$", deck("sequencer_power"), re.MULTILINE)
+    assert windows
+    for low, high in windows:
+        periods = (seconds(high) - seconds(low)) / 100e-9
+        assert periods == pytest.approx(round(periods), abs=1e-9) and round(periods) >= 10
+        assert seconds(high) <= tran("sequencer_power")[0]

@@ -28,7 +28,7 @@ def held_input(folder, name, case, periods):
 # GENERATED FILES
 def test_committed_cases_are_current(written):
     names = sorted(path.name for path in written.iterdir())
-    assert names == ["ratio.json", "ratio.sp", "startup.json", "sweep.json", "sweep.sp", "tone.json", "tone.sp"]
+    assert names == ["ratio.json", "ratio.sp", "startup.json", "startup.sp", "sweep.json", "sweep.sp", "tone.json", "tone.sp"]
     for name in names:
         assert (CASES / name).read_text() == (written / name).read_text(), f"{name} differs, run python3 -m kelbiq.stimulus tests/cases"
 
@@ -129,76 +129,91 @@ def sequence(folder, vdd=synthetic.VDD):
     case = json.loads((folder / "ratio.json").read_text())
     time = np.union1d(sources["vclk"].times, np.linspace(0, case["stop_time"], 20001))
     rises = measure.rising_edges(time, sources["vclk"](time))
-    latched = []
-    for rise in rises:
-        # modes are captured at the falling edge that opens phase 2 of the cycle before
-        fall = rise - case["clock_period"] / 2
-        high = {name: sources[f"v{name}"](fall - 1e-9) > vdd / 2 for name in ("rst", "en_sig", "tsel", "en_loop")}
-        latched.append("".join(letter for letter, name in zip("RATL", high) if high[name]))
-    return sources, case, rises, latched
+    falls = measure.rising_edges(time, vdd - sources["vclk"](time))
+    return sources, case, rises, falls
 
 
-LEAD = 8
+FIRST_RESET = 3  # one normal cycle, then two edges retime tmode
+LEVEL_CYCLES = 15
 
 
-def test_ratio_states(written):
-    _, case, _, latched = sequence(written)
-    one_level = ["R"] * 4 + ["A"] * 8 + ["T"] * 3
-    assert latched == ["AL"] * LEAD + one_level * 2
-    assert case["accumulate_cycles"] == 8 and case["levels"] == [-0.12, 0.12]
-    assert case["normal_cycles"] == LEAD
+def test_tmode_rises_clear_of_the_clock_edges(written):
+    sources, case, rises, falls = sequence(written)
+    wave = sources["vtmode"]
+    [start] = wave.times[:-1][np.diff(wave.values) != 0]
+    assert start == pytest.approx(case["tmode_rise"], abs=1e-12)
+    assert np.abs(np.concatenate([rises, falls]) - start).min() >= 100e-9 - 0.2e-9
+    assert np.count_nonzero(rises < start) == case["normal_cycles"] == 1
+    assert wave(start - 1e-9) == 0 and wave(start + 2e-9) == synthetic.VDD
 
 
-def test_ratio_clock_stops_for_the_level_change(written):
-    sources, case, rises, latched = sequence(written)
-    for cycle in (LEAD, LEAD + 15):
-        assert rises[cycle + 1] - rises[cycle] == pytest.approx(0.2e-6 + 2e-6, abs=1e-9)
-        fall = rises[cycle] + 0.2e-6
-        level_start = fall + 0.5e-6
-        x = sources["vp"] - sources["vn"]
-        level = case["levels"][0 if cycle == LEAD else 1]
-        previous = 0.0 if cycle == LEAD else case["levels"][0]
+def test_clock_stops_in_the_first_reset_of_each_level(written):
+    sources, case, rises, _ = sequence(written)
+    x = sources["vp"] - sources["vn"]
+    stopped = (FIRST_RESET, FIRST_RESET + LEVEL_CYCLES)
+    for index, cycle in enumerate(stopped):
+        assert rises[cycle + 1] - rises[cycle] == pytest.approx(0.2e-6 + 0.4e-6, abs=1e-9)
+        level_start = case["level_times"][index]
+        assert level_start == pytest.approx(rises[cycle] + 0.2e-6 + 0.1e-6, abs=1e-9)
+        previous = 0.0 if index == 0 else case["levels"][0]
         assert x(level_start - 1e-9) == pytest.approx(previous, abs=1e-12)
-        assert x(level_start + 100e-9) == pytest.approx(level, abs=1e-12)
-        assert sources["vclk"](level_start) == 0
-        assert latched[cycle] == "R"
-    for cycle in [*range(LEAD), *range(LEAD + 1, LEAD + 15)]:
-        assert rises[cycle + 1] - rises[cycle] == pytest.approx(400e-9, abs=1e-9)
+        assert x(level_start + 100e-9) == pytest.approx(case["levels"][index], abs=1e-12)
+        assert rises[cycle + 1] - (level_start + 100e-9) >= 0.2e-6 - 1e-12
+        assert sources["vclk"](level_start) == 0 and sources["vclk"](rises[cycle + 1] - 1e-9) == 0
+        assert case["tlvl"][cycle] == index
+    others = [cycle for cycle in range(len(rises) - 1) if cycle not in stopped]
+    assert np.diff(rises)[others] == pytest.approx(400e-9, abs=1e-9)
 
 
-def test_ratio_modes_change_after_rising_edges(written):
-    sources, _, rises, _ = sequence(written)
-    for name in ("rst", "en_sig", "tsel", "en_loop"):
-        wave = sources[f"v{name}"]
-        starts = wave.times[:-1][np.diff(wave.values) != 0]
-        assert len(starts) > 0
-        for moment in starts:
-            assert moment - rises[rises < moment].max() == pytest.approx(100e-9, abs=0.2e-9)
-        assert np.diff(wave.times)[np.diff(wave.values) != 0] == pytest.approx(1e-9, abs=1e-15)
-    assert sources["ven_loop"](rises[LEAD - 1] - 1e-9) > 0 and sources["ven_loop"](rises[LEAD] - 1e-9) == 0
+def test_sequence_of_the_case(written):
+    _, case, rises, _ = sequence(written)
+    assert len(rises) == FIRST_RESET + 2 * LEVEL_CYCLES + 1
+    assert case["tlvl"] == [0] * (FIRST_RESET + LEVEL_CYCLES) + [1] * (LEVEL_CYCLES + 1)
+    assert case["tdone"] == [0] * (FIRST_RESET + 2 * LEVEL_CYCLES) + [1]
+    assert case["check_times"] == pytest.approx(list(rises + 100e-9), abs=0.2e-9)
+    assert (case["reset_cycles"], case["accumulate_cycles"], case["hold_cycles"]) == (4, 8, 3)
+    assert case["levels"] == [-0.12, 0.12]
 
 
 def test_ratio_read_times(written):
-    sources, case, rises, latched = sequence(written)
-    for moment, cycle in zip(case["read_times"], (LEAD + 14, LEAD + 29)):
-        assert latched[cycle] == "T"
-        assert cycle == len(latched) - 1 or latched[cycle + 1] == "R"
-        assert moment == pytest.approx(rises[cycle] + 100e-9, abs=1e-9)
-        assert sources["vclk"](moment - 10e-9) > 0 and sources["vclk"](moment + 10e-9) > 0
+    sources, case, rises, _ = sequence(written)
+    # level 0 in its last hold cycle, level 1 once tdone is high
+    for moment, cycle in zip(case["read_times"], (FIRST_RESET + LEVEL_CYCLES - 1, FIRST_RESET + 2 * LEVEL_CYCLES)):
+        assert moment == pytest.approx(rises[cycle] + 100e-9, abs=0.2e-9)
+        assert sources["vclk"](moment - case["window"]) > 0 and sources["vclk"](moment + case["window"]) > 0
     assert case["window"] == 20e-9
     assert case["stop_time"] > case["read_times"][1] + case["window"]
+    assert case["stop_time"] <= rises[-1] + 0.2e-6
 
 
 def test_ratio_levels_follow_vdd(written):
-    sources, _, _, latched = sequence(written, vdd=1.7)
-    assert sources["vrst"].values.max() == 1.7
-    assert latched[LEAD:LEAD + 4] == ["R"] * 4
+    sources, _, rises, _ = sequence(written, vdd=1.7)
+    assert sources["vclk"].values.max() == 1.7 and sources["vtmode"].values.max() == 1.7
+    assert len(rises) == FIRST_RESET + 2 * LEVEL_CYCLES + 1
 
 
 # START-UP
 def test_startup_case(written):
     case = json.loads((written / "startup.json").read_text())
-    # a start-up past the 5 us row must still show, with the offset periods after it
-    assert case["stop_time"] >= case["ramp"] + 5e-6 + 10 * case["period"]
     assert case["ramp"] == 1e-6
-    assert case["period"] == 100e-9 and case["output_lead"] == 2e-9
+    assert case["period"] == 100e-9 and case["output_lead"] == 2e-9 and case["input_delay"] == 4e-9
+    assert case["stop_time"] == pytest.approx(case["first_rise"] + (case["settle_periods"] + case["samples"] + 1) * 100e-9)
+
+
+def test_startup_tone_from_the_first_edge(written, units):
+    case = json.loads((written / "startup.json").read_text())
+    periods = case["settle_periods"] + case["samples"] + 1
+    x = held_input(written, "startup", case, periods)
+    expected = case["amplitude"] * np.sin(2 * np.pi * 3 * np.arange(periods) / 32)
+    assert np.abs(x - expected).max() < 1e-8
+    assert (case["bin"], case["samples"]) == (3, 32)
+    gain = abs(synth.h_syn(np.exp(2j * np.pi * 3 / 32), units))
+    assert case["amplitude"] * gain == pytest.approx(0.2, abs=1e-9)
+
+    # coherent: the record holds whole cycles, so its DC term is zero
+    record = x[case["settle_periods"]:case["settle_periods"] + case["samples"]]
+    assert abs(record.mean()) < 1e-9
+    sources = include(written, "startup")
+    rise = case["first_rise"]
+    assert sources["vp"](rise + case["input_delay"] - 0.05e-9) == 0
+    assert sources["vp"](rise + case["input_delay"] + 1.05e-9) == pytest.approx(x[0] / 2, abs=1e-12)

@@ -1,0 +1,257 @@
+Real-number model
+=================
+
+``model/kelbiq_model.sv`` steps the filter's charge equations once a phase, in real numbers,
+with the capacitor units of the synthesis and an OTA whose gain and settling come from
+transistor simulations at the same corner. It carries the records that are too long for
+transistor simulation in CI: the 4096-point THD record and the response from 10 kHz to
+5 MHz. Icarus Verilog runs it (``iverilog -g2012``).
+
+Charge equations
+----------------
+
+Each integrator keeps the charge on its summing node across a phase. With the node at
+``-e(v)``, where ``e(v) = v / gain(v)`` is the OTA's input error at output level ``v``, a
+phase gives
+
+::
+
+    feedback v_new + total e(v_new) = feedback v_old + held e(v_old) + charge
+
+where ``held`` is the capacitance on the node before the phase (D, or B with the
+unswitched I), ``total`` the capacitance while the phase lasts, and ``charge`` the branch
+terms of the polarity table in the architecture note ("Signal path"). Newton's method
+solves it for ``v_new``. An integrating phase then ends short of its settled value by the
+unsettled fraction of its step:
+
+::
+
+    v_end = v_old + (1 - u0 - u1 |step|) step,   step = v_new - v_old
+
+The model evaluates, in this order:
+
+- as phase 1 ends (falling clk edge): the step of I on v2 for the input's change, then INT1
+  integrates ``-G x + C v2a``; J and F sample ``x`` and ``v2a``; the mode controls are then
+  captured and apply from the phase 2 that follows;
+- as phase 2 ends (rising clk edge): INT2 integrates ``-A v1 - F v2a - J x``, and ``out``
+  takes v2.
+
+The mode controls act as in the phase generator. A parked branch moves no charge and
+leaves the node's capacitance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Control
+     - Effect while applied
+   * - en_loop = 0
+     - A, C and F parked
+   * - en_sig = 0
+     - G and J parked
+   * - rst = 1
+     - v1 and v2 held at zero
+   * - tsel = 1
+     - ``test`` carries v1 (0.0 otherwise)
+
+The I step settles fully, since its charge stays on the node of an integrator that holds.
+With an ideal OTA the model matches ``synth.charge_run`` and ``synth.h_syn`` to 1e-9
+(``tests/test_model_sv.py``).
+
+Parameter file
+--------------
+
+The model reads the file named by ``+params=PATH`` at time 0, one ``name value`` pair a
+line, and stops on a missing, repeated, unknown or garbled entry.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Meaning
+   * - ``A B C D F G I J``
+     - capacitor units
+   * - ``intK_inverse_gain_N``, N = 0 to 4
+     - ``1 / gain(v) = sum of k_N v^N`` for integrator K, v the differential output in V
+   * - ``intK_unsettled_0``, ``intK_unsettled_1``
+     - unsettled fraction ``u0 + u1 |step|`` of integrator K, step in V
+
+``make build/model/ideal.params`` writes the synthesised units with an ideal OTA (all other
+entries zero), which the sequencer's testbench uses.
+
+Block simulation and fit
+------------------------
+
+The model bench (``python3 -m kelbiq.model_bench bench``, bench ``model``) simulates the
+whole core through the corner's header and cells, so the first integrator is its
+extraction. The deck ``benches/model/blocks.sp`` holds en_loop low and en_sig high at the
+real 10 MHz timing, so INT1 takes ``-G x`` and INT2 ``-J x`` every cycle and nothing closes
+the loop. The operating point leaves both output common modes near vdd and the CMFB needs
+about 2 us to bring them back, so rst holds both integrators for the first 25 cycles. A
+held input staircase then walks v1 to +-0.77 V and v2 to +-0.45 V in 32 cycles (the I steps
+at the turns carry v2 beyond 7/16 of v1), with steps of four sizes on each integrator.
+The bench fails when either output common mode is more than 20 mV from vcm as the walk
+starts.
+
+- Gain: each integrator's output and summing node are read at the end of its hold phase
+  (INT1 2 ns before the rising edge, INT2 at the falling edge). A fit of the node voltage to
+  an offset plus ``v (k_0 + ... + k_4 v^4)`` gives the inverse gain, and the offset is
+  dropped.
+- Settling: the output at the clock edge that ends its integrating phase is set against
+  its start and against its value at the end of the hold that follows. The error left,
+  ``final - end``, is fitted as ``c + (u0 + u1 |step|) step``, and the constant ``c``,
+  which is the charge injected as the switches open, is dropped. INT2 uses only the
+  cycles in which the input does not step, because the I branch moves its hold value.
+
+Charge that is still in flight as a phase ends is partly recovered in the hold phase that
+follows, so the model, which keeps the whole shortfall, overstates the settling error a
+little. At tt the fitted settling moves the model's -3 dB frequency by -0.04 % and the
+finite gain by -0.10 %.
+
+Agreement and THD
+-----------------
+
+The same command runs a 50-sample transistor record of the core in normal mode
+(``benches/model/record.sp``, 8.25 us), with tones at 200 kHz, 0.8, 1.0 and 1.2 MHz stepping
+4 ns after each rising edge and 30 settling periods. The model runs the same input. Both
+records go through one function, which takes the gain 3.01 dB under the 200 kHz tone and
+interpolates linearly in log frequency between the corner tones that straddle it, and
+``f3db_err_pct`` is 100 (model / transistors - 1). ``thd_db`` is the model's THD
+(harmonics 2 to 9) over 4096 samples of 223 cycles at 544.43 kHz and 0.8 Vppd output, after
+400 settling samples.
+
+The bench prints these figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``a0_intK_db``, ``amin_intK_db``
+     - fitted gain of integrator K at zero output, and its least over +-0.7 V (INT1) or
+       +-0.45 V (INT2)
+   * - ``settle_intK``
+     - fitted settled fraction of a 0.2 V (INT1) or 0.1 V (INT2) step
+   * - ``thd_db``
+     - model THD, row thd_model
+   * - ``f3db_err_pct``, ``f3db_model_mhz``, ``f3db_tran_mhz``
+     - agreement (row model_agree) and the two -3 dB frequencies
+   * - ``cm_first_mv``
+     - output common mode of the transistor record at its first sample, against vcm
+   * - ``spice_cpu_s``
+     - CPU time of the two transient runs
+
+The two transient runs (block deck 5.85 us, record 8.25 us) go side by side and took 9 to
+12 minutes of CPU a corner on this host, most of it in ngspice.
+
+Results
+-------
+
+One ``signoff sim`` of the bench at each locked corner (``--samples 0``), with the drawn
+first integrator's extraction in the core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - INT1 gain at zero, least over +-0.7 V (dB)
+     - 71.2, 70.6
+     - 70.4, 70.4
+     - 69.5, 68.5
+     - 71.1, 70.6
+   * - INT2 gain at zero, least over +-0.45 V (dB)
+     - 70.5, 70.3
+     - 69.8, 69.8
+     - 69.2, 68.9
+     - 70.8, 70.5
+   * - INT1 settled fraction of a 0.2 V step
+     - 0.99961
+     - 0.99964
+     - 0.99966
+     - 0.99960
+   * - INT2 settled fraction of a 0.1 V step
+     - 0.999994
+     - 0.99998
+     - 0.99998
+     - 1
+   * - -3 dB frequency, model / transistors (MHz)
+     - 0.9970 / 0.9927
+     - 0.9969 / 0.9935
+     - 0.9969 / 0.9931
+     - 0.9970 / 0.9917
+   * - model_agree, ``f3db_err_pct`` (%)
+     - +0.43
+     - +0.34
+     - +0.38
+     - +0.53
+   * - thd_model, ``thd_db`` (dB)
+     - -97.9
+     - -107.4
+     - -90.5
+     - -98.7
+
+The model reads high at every corner. Its capacitors are the unit counts, while the drawn
+first integrator reads its ratio about 0.5 % low (ratio_int1 in the README). Setting G and C
+of the tt parameter file 0.51 % low moves the model's -3 dB frequency by -0.55 %, which
+is about the gap.
+
+The model's THD holds only the OTA's gain against level and its settling against step.
+Signal-dependent charge injection and switch resistance are not in it, so it reads well
+below the transistor tone bench (-83 dB at ss_cold).
+
+Planted fault
+-------------
+
+``tests/faults/f_extra_unit.patch`` draws the F array with 19 units a side instead of 18.
+The transistors' -3 dB frequency falls by about 5 % while the model, which takes its
+capacitors from the synthesis, stays, so model_agree fails. On a scratch copy of the tree
+at tt the transistors read 0.9450 MHz (0.9927 MHz without the fault), the model 0.9970 MHz,
+and model_agree +5.50 % against its limit of 2 %.
+
+A fault in the bias was tried first and did not serve. With the vcn diode drawn longer
+than its 1 um, vcn sits high and the NMOS cascodes of both OTAs leave saturation when an
+output falls below about vcm. The model followed the transistors on the -3 dB frequency
+and its THD stayed under the row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - vcn diode length
+     - Corner
+     - INT1 gain at zero, least (dB)
+     - thd_model (dB)
+     - model_agree (%)
+   * - 4 um
+     - ss_cold
+     - 70.6, 70.1
+     - -95.4
+     - +0.35
+   * - 4 um
+     - ss_hot
+     - 73.2, 58.9
+     - -65.5
+     - +0.38
+   * - 6 um
+     - ss_hot
+     - 59.4, 53.9
+     - -61.3
+     - +0.43
+   * - 10 um
+     - ff_hot
+     - 51.5, 51.5
+     - -66.1
+     - +0.64
+
+These runs were made on scratch copies of the tree and are not kept.
+
+Datasheet files
+---------------
+
+``python3 -m kelbiq.model_bench datasheet PARAMS FOLDER`` writes ``response.csv`` (model
+magnitude and phase at 100 log-spaced tones from 10 kHz to 5 MHz, beside the synthesised
+H(z)) and ``spectrum.csv`` (the THD record's spectrum in dB re 1 V) from one parameter
+file. ``make model`` runs the bench at the four corners and writes both files to
+``build/model/CORNER/``.

@@ -1,0 +1,68 @@
+#!/bin/bash
+set -euo pipefail
+
+cd "$(dirname "$0")/.."
+root=$PWD
+work=$root/build/flow
+reports=$work/reports/sky130hd/sequencer/base
+logs=$work/logs/sky130hd/sequencer/base
+
+# FLOW
+# Every run starts from an empty folder, so no result of an older RTL or SDC is reused.
+rm -rf "$work"
+mkdir -p "$work"
+if ! TMPDIR=/tmp make -C "${FLOW_HOME:?}" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+    NUM_CORES=2 > "$work/flow.log" 2>&1; then
+  tail -40 "$work/flow.log"
+  echo "flow: a step failed, see build/flow/flow.log" >&2
+  exit 1
+fi
+
+# FIGURES
+for file in "$logs/5_2_route.log" "$reports/5_route_drc.rpt" "$reports/6_corners.rpt" "$logs/6_report.json"; do
+  if [ ! -f "$file" ]; then
+    echo "flow: no ${file#$root/}" >&2
+    exit 1
+  fi
+done
+
+field() {
+  local value
+  value=$(awk -v key="$1" -v name="$2" '$1 == key && $2 == name { print $3 }' "$reports/6_corners.rpt")
+  if ! [[ $value =~ ^-?[0-9]+(\.[0-9]+)?$ ]]; then
+    echo "flow: no $1 $2 in 6_corners.rpt" >&2
+    exit 1
+  fi
+  echo "$value"
+}
+
+drc=$(grep -c "^violation type" "$reports/5_route_drc.rpt" || true)
+logged=$(sed -n 's/.*Number of violations = \([0-9]*\)\..*/\1/p' "$logs/5_2_route.log" | tail -1)
+if [ "$drc" != "$logged" ]; then
+  echo "flow: 5_route_drc.rpt lists $drc violations and 5_2_route.log ${logged:-none}" >&2
+  exit 1
+fi
+unrouted=$(awk '$1 == "unrouted" { print $2 }' "$reports/6_corners.rpt")
+if ! [[ $unrouted =~ ^[0-9]+$ ]]; then
+  echo "flow: no unrouted count in 6_corners.rpt" >&2
+  exit 1
+fi
+
+setup_slow=$(field setup slow)
+hold_slow=$(field hold slow)
+setup_fast=$(field setup fast)
+hold_fast=$(field hold fast)
+setup=$(field setup worst)
+hold=$(field hold worst)
+
+echo "slow corner: setup slack $setup_slow ns, hold slack $hold_slow ns"
+echo "fast corner: setup slack $setup_fast ns, hold slack $hold_fast ns"
+python3 -c 'import json, sys
+metrics = json.load(open(sys.argv[1]))
+count = metrics["finish__design__instance__count__stdcell"] - metrics["finish__design__instance__count__class:tap_cell"]
+area = metrics["finish__design__instance__area__stdcell"] - metrics["finish__design__instance__area__class:tap_cell"]
+print(f"routed sequencer: {count} cells, {area:.1f} um2 without tap and fill cells")' "$logs/6_report.json"
+echo "route violations $drc, unrouted nets $unrouted"
+echo "violations = $((drc + unrouted))"
+echo "setup_slack_ns = $setup"
+echo "hold_slack_ns = $hold"
