@@ -349,8 +349,11 @@ def startup(data, case, units=None):
     settled = None not in exits
     finish = max(exits) if settled else time[-1]
 
-    # a coherent tone has no DC term, so the record's mean is the offset
-    input_times, output_times = sample_times(time, clock, case)
+    # Edges are taken once the supply is up, because a clock high while the supply ramps
+    # through mid-swing crosses the threshold on its own. A coherent tone has no DC term,
+    # so the record's mean is the offset.
+    up = time >= ramp_done
+    input_times, output_times = sample_times(time[up], clock[up], case)
     x = at(time, inp - inn, input_times)
     y = at(time, outp - outn, output_times)
     x_spectrum, y_spectrum = np.fft.fft(x), np.fft.fft(y)

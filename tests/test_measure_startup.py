@@ -18,7 +18,7 @@ def deviation(corners, end, tail=0.0):
     return synthetic.Wave(list(times) + [end], list(values) + [tail])
 
 
-def record(tmp_path, units, first, second, offset=0.003, gain=1.0, tone=None, end=None):
+def record(tmp_path, units, first, second, offset=0.003, gain=1.0, tone=None, end=None, clock_follows=False):
     """Waves of the start-up bench: common modes off vcm by first and second, and the held
     tone filtered by the charge equations, scaled by gain, plus a differential offset."""
     end = end or CASE["stop_time"]
@@ -30,8 +30,13 @@ def record(tmp_path, units, first, second, offset=0.003, gain=1.0, tone=None, en
     _, settled, held = synth.charge_run(x, units)
     output = synthetic.filter_output(rises, period, gain * held + offset, gain * settled + offset, end)
     held_input = synthetic.steps(rises + CASE["input_delay"], x, 1e-9, end)
+    clock = synthetic.clock(rises, period / 2, end)
+    if clock_follows:
+        # the driver's high level ramps with a supply that passes mid-swing at 290 ns, in a high phase
+        times = np.union1d(clock.times, [0.58e-6])
+        clock = synthetic.Wave(times, clock(times) * np.clip(times / 0.58e-6, 0.0, 1.0))
     waves = {
-        "clk": synthetic.clock(rises, period / 2, end),
+        "clk": clock,
         "vdd": supply,
         "vcm_ref": vcm,
         "inp": vcm + 0.5 * held_input,
@@ -108,6 +113,12 @@ def test_offset_is_the_dc_term_beside_the_tone(tmp_path, units, offset):
 def test_tone_error_against_h(tmp_path, units, gain, error):
     figures, _ = measure.startup(settled_record(tmp_path, units, gain=gain), CASE, units)
     assert figures["h_err_pct"] == pytest.approx(error, abs=1e-4)
+    assert figures["vos_mv"] == pytest.approx(3.0, abs=1e-6)
+
+
+def test_clock_that_follows_the_ramp(tmp_path, units):
+    figures, _ = measure.startup(settled_record(tmp_path, units, clock_follows=True), CASE, units)
+    assert figures["h_err_pct"] < 1e-4
     assert figures["vos_mv"] == pytest.approx(3.0, abs=1e-6)
 
 
