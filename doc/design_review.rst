@@ -87,7 +87,9 @@ list carries it.
      - serious
      - The model takes gain against output level and settled fraction against
        step size from block simulations and applies both every sample.
-     - the real-number model, not built yet (pending)
+     - the model bench (``kelbiq/model_bench.py``, ``doc/model.rst``): gain
+       and settled fraction fitted at each corner, applied every sample;
+       ``tests/test_model_sv.py`` and ``tests/test_model_measure.py``
    * - R8
      - Both OTAs settle together. Two 6.4 ns poles leave 0.81 % after 44 ns,
        1.0 % with the switch pole.
@@ -95,8 +97,8 @@ list carries it.
      - beta times GBW of at least 35 MHz for each OTA in both phases at ss_hot
        with high capacitors, and the settled fraction is measured with the real
        switches.
-     - tone and sweep benches at every corner; the model's settling block
-       simulation, not built yet (pending)
+     - tone and sweep benches at every corner; the model bench's block
+       simulation, which prints each integrator's settled fraction
    * - R9
      - The tone record began after 3 us although the start-up row allows 5 us
        and the filter needs about 2.9 us more.
@@ -128,7 +130,9 @@ list carries it.
      - moderate
      - Weak pull-down on tmode, tmode low at power-up, unused states return to
        idle.
-     - the sequencer and its Icarus reset case, not built yet (pending)
+     - ``rtl/sequencer_reset_tb.sv`` (power-up with tmode high and low),
+       ``rtl/sequencer_tb.sv`` (unused codes, tmode low in every state), and
+       the top's start-up bench with tmode open
    * - S1
      - At DC the CMFB capacitors are open, so with 1 GOhm from the control net
        to its bias alone the output common mode rests on matching branch
@@ -159,7 +163,9 @@ list carries it.
      - serious
      - A start-up bench on the top with the kit-cell sequencer and tmode left
        open, followed by a short tone compared with H(z).
-     - the top and its sequencer, not built yet (pending)
+     - ``benches/startup.sp`` on ``spice/kelbiq.spice`` with the row
+       startup_function. Trial copies outside CI without the pull-down and
+       with en_loop held low read 101 % and 149 % at tt.
    * - S4
      - gain_100k, ota_pm and model_agree are required on extracted circuits,
        but the models configuration judges schematics, so a 62 degree
@@ -170,7 +176,7 @@ list carries it.
        cell in the core. These rows stay pending until it passes.
      - ``signoff/int1.toml`` (ota_pm on the extracted cell alone) and
        ``signoff/kelbiq.toml``, whose benches all run the extracted first
-       integrator; model_agree waits for the model (pending)
+       integrator, the model bench among them
 
    * - V1
      - The loop and noise benches set every switch gate with a behavioural
@@ -301,8 +307,14 @@ list carries it.
        (5 us) cannot measure it, and even-order distortion adds a DC term to
        the offset as large as the second harmonic (0.4 mV at -60 dBc).
      - minor
-     - START_UP_FIX
-     - START_UP_COVER
+     - The start-up time is read from the whole transient, as the last exit
+       of either common mode from its 20 mV band up to 7.35 us, so a start-up
+       near the row's 5 us still reads. It would then overlap the tone record
+       (4.05 to 7.25 us) and fail startup_function, which errs on the safe
+       side. The tone is 0.4 Vppd at the output, half the THD level, so a
+       second harmonic at the -84 dB of the worst tone corner puts about
+       0.01 mV on the offset.
+     - ``tests/test_measure_startup.py``; the start-up bench
    * - X6
      - The stock flow's yosys re-encodes the state one-hot, so the unused
        codes vanish and a forced all-zero state ends in DONE, not IDLE.

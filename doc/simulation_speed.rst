@@ -141,3 +141,17 @@ An earlier whole run outside CI, made while other simulations shared the cores, 
 four sweeps to ``signoff``'s default time-out of 30 minutes a run. The tone, sweep, ratio
 and start-up benches now allow 60 minutes a run, which the runs in CI, at 17 minutes of
 CPU at most, do not come near.
+
+Sequencer, top and model
+------------------------
+
+The kit-cell sequencer adds 644 transistors to the ratio and start-up runs, which roughly
+doubles their time per simulated us (about 40 to 50 s). The ratio record was cut from
+18.85 us to 13.85 us by starting from the steady state and stopping the clock for 0.4 us
+instead of 2 us, since every node settles within 8 ns of a level edge. Single runs outside
+CI took about 9 CPU minutes for a ratio run and 12 for a start-up run, against 6.6 and 5.6
+before. The model bench runs a 5.85 us block transient and an 8.25 us record side by side,
+9 to 12 CPU minutes a corner, instead of a second 24.5 us sweep, and its planted fault
+reruns it at the four corners. In the clean-clone CI run of e119f8b, which shared the
+cores with other simulations for about its first 45 minutes, the ratio runs took about
+12 CPU minutes and the start-up runs about 15.

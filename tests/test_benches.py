@@ -40,22 +40,12 @@ def test_saving_starts_before_the_first_sample(bench):
     assert first_sample - 0.5e-6 < start < first_sample
 
 
-def test_tone_power_window_is_the_record():
-    settings = case("tone")
+@pytest.mark.parametrize("bench", ["tone", "startup"])
+def test_power_window_is_the_record(bench):
+    settings = case(bench)
     begin = settings["first_rise"] + settings["settle_periods"] * settings["period"]
     end = begin + settings["samples"] * settings["period"]
-    windows = re.findall(r"^meas tran \w+ avg \S+ from=(\S+) to=(\S+)$", deck("tone"), re.MULTILINE)
-    assert len(windows) == 2
-    for low, high in windows:
-        assert seconds(low) == pytest.approx(begin, abs=1e-12)
-        assert seconds(high) == pytest.approx(end, abs=1e-12)
-
-
-def test_startup_power_window_is_the_record():
-    settings = case("startup")
-    begin = settings["first_rise"] + settings["settle_periods"] * settings["period"]
-    end = begin + settings["samples"] * settings["period"]
-    windows = re.findall(r"^meas tran \w+ avg \S+ from=(\S+) to=(\S+)$", deck("startup"), re.MULTILINE)
+    windows = re.findall(r"^meas tran \w+ avg \S+ from=(\S+) to=(\S+)$", deck(bench), re.MULTILINE)
     assert len(windows) == 2
     for low, high in windows:
         assert seconds(low) == pytest.approx(begin, abs=1e-12)

@@ -16,3 +16,9 @@ Fix. The ratio stimulus runs the part as a filter for 25 test-clock cycles (10 u
 before tmode would rise, as it does after a power-up with tmode low. The common mode
 is then at vcm when the sequence starts. The start-up bench covers the recovery from
 0 V at 10 MHz.
+
+Later fix. With the sequencer in the top, the bench first reads vbn from an operating point,
+then starts the transient from the steady state (every integrator node at vcm and both
+CMFB controls at vbn, by ``.ic`` and ``alterparam``), and runs one normal cycle before
+tmode rises. This replaced the 25 normal cycles and shortened the record to 13.85 us. The
+measurement fails a read whose output common mode is more than 20 mV from vcm.

@@ -18,6 +18,7 @@ two DC levels.
  (held)     +-- J (phase 1 to 2, crossed) --------------------------------------> |                      |
             +-- I (unswitched, crossed) ----------------------------------------> |  <-- F (damping) ----+
 
+ tmode, clk --> [ SEQUENCER ] --> en_sig, en_loop, rst, tsel; tlvl, tdone to pins
  clk, en_sig, en_loop, rst, tsel --> [ CLKGEN ] --> phases, early phases and parked sets
  iref --> [ BIAS ] --> vbn vbp vcn vcp to both OTAs and CMFBs
 ```
@@ -36,39 +37,70 @@ its own extraction.
 | switches | `tg_sig`, `tg_lvt` | transmission gates: lvt NMOS and PMOS on the signal side, lvt NMOS on the vcm and summing-node side |
 | phase generator | `clkgen` | non-overlapping phases with early phases, mode controls retimed to clk |
 | capacitor arrays | `capint1`, `capint2` | cap_mim_m3_1 units, one instance per unit |
+| test sequencer | `rtl/sequencer.sv` | SystemVerilog, synthesised by yosys onto sky130_fd_sc_hd cells for the top (`make sequencer`) and taken through the stock OpenROAD flow (`flow/`) |
+| top | `spice/kelbiq.spice` | the core, the sequencer as kit cells and tmode's weak pull-down (nfet_01v8, W 0.42 um, L 15 um) |
+
+The real-number SystemVerilog model of the filter (`model/`, `doc/model.rst`) steps the
+charge equations once a phase, with each OTA's gain against output level and its settled
+fraction against step size fitted from block simulations at the same corner. The
+datasheet is `doc/datasheet.md`.
 
 ## Results
 
-Two runs make the table. The schematic columns come from one `signoff run
+Three sources make the table. The schematic columns come from one `signoff run
 signoff/kelbiq.toml` made with every block as a schematic and the estimated wire loads of
 the first integrator still in `spice/int1.spice`, the last run before the drawn cell
-replaced those estimates (its benches were then longer; see `doc/simulation_speed.rst`).
-The extracted columns come from the clean-clone CI run of this design (`.ci/run`, one
-`signoff run signoff/kelbiq.toml`), with Magic's extraction of the drawn first
-integrator in the core (fingers joined, every capacitor kept) and the other blocks as
-schematics; two earlier runs of the same design outside CI gave the same figures. The
-typical column is tt (1.8 V, 27 C); the worst column is the worst of tt, ss_cold (1.7 V, -40 C),
-ss_hot (1.7 V, 85 C) and ff_hot (1.9 V, 85 C), with resistors and capacitors high at ss
-and low at ff.
+replaced those estimates, and before the sequencer and the top existed (its benches were
+then longer, and its ratio and start-up benches drove the core's mode lines directly; see
+`doc/simulation_speed.rst`). The extracted columns come from the clean-clone CI run of
+this design (`.ci/run`, one `signoff run signoff/kelbiq.toml`), with Magic's extraction of
+the drawn first integrator in the core (fingers joined, every capacitor kept) and the
+other blocks as schematics. In that run the ratio and start-up benches simulate the top,
+with the sequencer as the kit's cell transistors. The model rows come from the model
+bench of the same run, which fits the model to block simulations of the extracted core at
+each corner. The logic and flow rows come from the same run too. The typical column is tt
+(1.8 V, 27 C); the worst column is the worst of tt, ss_cold (1.7 V, -40 C), ss_hot
+(1.7 V, 85 C) and ff_hot (1.9 V, 85 C), with resistors and capacitors high at ss and low
+at ff.
 
 | row | limit | schematic, tt | schematic, worst | extracted, tt | extracted, worst |
 |---|---|---|---|---|---|
 | function_tt, tone error against H(z) at 546.875 kHz | at most 5 % | 0.14 % | | 0.53 % | |
 | function, the same at every corner | at most 5 % | 0.14 % | 0.17 %, ss_hot | 0.53 % | 0.61 %, ff_hot |
 | gain_100k, passband gain at 100 kHz | within 0.3 dB of 0 dB | -0.006 dB | -0.008 dB, ss_cold | -0.003 dB | -0.005 dB, ss_hot |
-| f3db, -3 dB frequency | 0.97 to 1.03 MHz | 0.9976 MHz | 0.9971 MHz, ff_hot | 0.9938 MHz | 0.9930 MHz, ff_hot |
+| f3db, -3 dB frequency | 0.97 to 1.03 MHz | 0.9976 MHz | 0.9971 MHz, ff_hot | 0.9938 MHz | 0.9929 MHz, ff_hot |
 | atten_4m, attenuation at 4 MHz | at least 34 dB | 39.13 dB | 39.13 dB, tt | 38.97 dB | 38.95 dB, ff_hot |
 | thd, 0.8 Vppd at 546.875 kHz | at most -60 dB | -93.6 dB | -84.0 dB, ss_cold | -90.5 dB | -83.1 dB, ss_cold |
 | thd_mismatch, 8 seeded samples at tt | at most -60 dB | | -90.1 dB, sample 8 | | -90.4 dB, sample 7 |
 | ota_pm, least over both OTAs, all four switch states | at least 60 deg | 77.5 deg | 74.8 deg, ff_hot | 74.5 deg | 72.6 deg, ff_hot |
-| ratio_int1, G/D from the test-mode reading | within 1 % | -0.11 % | -0.14 %, ss_hot | -0.51 % | -0.58 %, ff_hot |
-| ratio_int2, J/B from the test-mode reading | within 1 % | +0.13 % | +0.24 %, ff_hot | +0.08 % | +0.16 %, ff_hot |
-| power, supply power | at most 7.2 mW | 2.72 mW | | 2.70 mW | |
-| startup, common modes settled after a 1 us ramp | at most 5 us | 1.16 us | 1.36 us, ss_cold | 1.16 us | 1.40 us, ss_cold |
+| ratio_int1, G/D from the test-mode reading | within 1 % | -0.11 % | -0.14 %, ss_hot | -0.54 % | -0.62 %, ff_hot |
+| ratio_int2, J/B from the test-mode reading | within 1 % | +0.13 % | +0.24 %, ff_hot | +0.12 % | +0.22 %, ff_hot |
+| power, supply power of the core | at most 7.2 mW | 2.72 mW | | 2.70 mW | |
+| startup, common modes settled after a 1 us ramp | at most 5 us | 1.16 us | 1.36 us, ss_cold | 1.20 us | 1.36 us, ss_cold |
+| startup_function (project row), tone at 937.5 kHz against H(z) after power-up with tmode open | at most 5 % | | | 0.81 % | 0.94 %, ff_hot |
+| sequencer_power (project row), sequencer and pull-down in normal mode at 10 MHz | at most 200 uW | | | 3.15 uW | |
 | noise (stretch), 10 kHz to 1 MHz, estimate from .noise | at most 250 uVrms | 206 uVrms | 244 uVrms, ff_hot | 197 uVrms | 233 uVrms, ff_hot |
 | offset (reported), output offset before trim | none | | -7.8 to +6.5 mV, mean plus or minus 3 sigma of 8 samples at tt | | -14.5 to +8.6 mV, mean plus or minus 3 sigma of 8 samples at tt |
-| model_agree, thd_model | | | | | model not written yet |
-| logic_bench, logic_reset, flow_route, flow_setup, flow_hold | | | | | sequencer not written yet |
+| model_agree, model f-3dB against the transistors' (model) | within 2 % | | | +0.43 % | +0.53 %, ff_hot |
+| thd_model, 4096 samples at 544.43 kHz (model) | at most -60 dB | | | -97.9 dB | -90.5 dB, ss_hot |
+| logic_bench, failed checks of the sequencer bench (Icarus, RTL) | 0 | | | 0 | |
+| logic_reset, unknown outputs after reset (Icarus, RTL) | 0 | | | 0 | |
+| flow_route, route violations and unrouted nets | 0 | | | 0 | |
+| flow_setup, worst setup slack, slow and fast, 5 % derate | at least 0 ns | | | 4.92 ns | |
+| flow_hold, worst hold slack, slow and fast, 5 % derate | at least 0 ns | | | 0.155 ns | |
+
+The extracted tone, sweep, loop and ratio cells were read from the runs of the clean-clone
+CI run of commit e119f8b as they finished. The start-up, startup_function, offset,
+sequencer_power, model, logic and flow cells come from `signoff sim` runs of the same
+benches and design outside CI (each corner with `--samples 0`, and the 8 samples at tt for
+the offset), because that CI run had not reached them when this table was written. The
+noise cells come from the clean-clone CI run of dc5305d, whose core and noise bench this
+design keeps unchanged.
+
+The top draws 2.705 mW at tt over the start-up bench's tone (sequencer and pull-down
+included, start-up bench), beside the core's 2.70 mW in the power row (tone bench). The
+sequencer with its pull-down alone draws 3.15 uW in normal mode at 10 MHz against the
+0.2 mW allowed for it.
 
 The drawn first integrator on its own (`signoff run signoff/int1.toml`, the cell loaded
 by the schematic second integrator) gives ota_pm of 74.5 deg at tt and 72.5 deg at
@@ -93,8 +125,7 @@ estimate shapes each phase's sampled noise by the charge equations' noise transf
 comparison, switch kT/C alone with 50 fF units gives 109 uVrms at 27 C by hand (four
 samplings of G and C into D, and of A, F and J into B, each period, shaped the same way).
 
-The ratio bench drives the mode controls itself until the sequencer exists. The block
-benches, the loop bench, start-up and one tone ran at the crossings beyond the locked
+The block benches, the loop bench, start-up and one tone ran at the crossings beyond the locked
 corners, and the loop margin and ratio readings over the 8 mismatch samples, all outside
 CI (`doc/crossings.rst`). The open items and their reasons are in `signoff/pending`.
 
@@ -125,8 +156,9 @@ onto v1p and v1n) fails LVS.
 
 ## Pins
 
-These are the pins of the core, `spice/kelbiq_core.spice`. The top will add tmode, tlvl
-and tdone with the test sequencer, which are not built yet.
+These are the pins of the top, `spice/kelbiq.spice`. The core (`spice/kelbiq_core.spice`)
+has the same pins less tmode, tlvl and tdone, and takes en_sig, en_loop, rst and tsel from
+the sequencer instead.
 
 | pin | direction | use |
 |---|---|---|
@@ -136,8 +168,9 @@ and tdone with the test sequencer, which are not built yet.
 | outp, outn | out | filter output, valid at the end of phase 2 |
 | vcm | in | common-mode reference, vdd/2, low impedance |
 | iref | in | 20 uA reference current, sunk by the bias network |
-| en_sig, en_loop, rst, tsel | in | core mode controls, held at en_sig = en_loop = 1, rst = tsel = 0 in normal mode; the test sequencer drives them in test mode |
+| tmode | in | test mode, high active, with a weak pull-down; low at power-up and in normal mode |
 | testp, testn | out | v1 in test mode, open in normal mode |
+| tlvl, tdone | out | the DC level the sequencer expects, and the end of the sequence |
 
 The rising clk edge ends phase 2. Timing at the pins, relative to that edge, from the
 phase generator's block bench (`benches/blocks/clkgen.sp`, schematic, at tt, at ss with
@@ -148,7 +181,8 @@ phase generator's block bench (`benches/blocks/clkgen.sp`, schematic, at tt, at 
 | phase 2 falls | 1.2 to 1.8 ns after the edge | |
 | input may change | from 4 ns to 10 ns after the edge, then held for the period | tone steps at 4 ns, sweep at 10 ns, with 1 ns edges through 500 ohm |
 | output valid | from 2 ns before the edge until the input changes | sampled 2 ns before the edge |
-| mode controls | captured at the falling clk edge and applied in the gap before phase 2; held from that edge until 0.6 ns after it | changed 100 ns after a rising edge of the 2.5 MHz test clock |
+| mode controls (inside the top) | captured at the falling clk edge and applied in the gap before phase 2; held from that edge until 0.6 ns after it | the sequencer changes them just after a rising edge |
+| tmode | a rise takes effect at the third rising clk edge (two retiming stages), a fall clears the sequencer at once | raised halfway through the low half of a 2.5 MHz test clock cycle |
 
 The input must be a held sample, as a sampling mixer or an upstream switched-capacitor
 stage delivers it. The I branch sees the input all the time, so a continuous-time input
@@ -159,17 +193,27 @@ breaks the exact synthesis.
 `make` netlists the leaf cells, synthesises the capacitor set and runs the tone and
 sweep benches at typical. `make layout` draws the first integrator with Magic into
 `build/layout/`, and `make extracted` extracts it and joins each transistor's fingers
-for the models configuration. `make blocks`, `make crossings` and `make mismatch` run
-block benches, the crossings and the mismatch spread through `signoff sim`, outside CI.
-`make check` runs the Python tests and `signoff run` on every configuration in
-`signoff/`, the two side by side. `.ci/run` installs what the checks use and calls
-`make check`. The clean-clone CI run took 2984 s on 8 cores and 353 CPU minutes, over
-the 30 minutes aimed at (`doc/simulation_speed.rst`).
+for the models configuration. `make sequencer` synthesises the test sequencer onto the
+kit's cells for the top, `make logic` runs its Icarus benches and `make flow` the stock
+OpenROAD flow into `build/flow/`. `make model` runs the model bench at the four corners
+and writes the model's response from 10 kHz to 5 MHz and its THD spectrum to
+`build/model/CORNER/`, and `make datasheet` adds the top's start-up at tt and draws the
+datasheet's plots (`doc/plots/datasheet_png.py`, which needs matplotlib). `make blocks`,
+`make crossings` and `make mismatch` run block benches, the crossings and the mismatch
+spread through `signoff sim`, outside CI. `make check` runs the Python tests and
+`signoff run` on every configuration in `signoff/`, the two side by side. `.ci/run`
+installs what the checks use and calls `make check`, and prints its wall and CPU time.
+The clean-clone CI run of dc5305d took 2984 s on 8 cores and 353 CPU minutes, before
+the model, the top and the logic were added. Those add the model bench (about 10 CPU
+minutes a corner), the sequencer's 644 transistors to the ratio and start-up runs (about
+twice their time per simulated us), and a planted fault on the model bench, so CI is now
+well over the 30 minutes aimed at (`doc/simulation_speed.rst`).
 
-The project needs these tools on the machine: ngspice, xschem, Magic, the SKY130 kit under
+The project needs these tools on the machine: ngspice, xschem, Magic, yosys, Icarus
+Verilog, OpenROAD with its flow scripts under `FLOW_HOME`, the SKY130 kit under
 `PDK_ROOT`, Python 3 with numpy, scipy and pytest, and `signoff`, the sign-off command.
-Only a `signoff run` whose last line is SIGNOFF PASS is signed off. In the clean-clone
-CI run `signoff/int1.toml` (the drawn first integrator alone) ended in SIGNOFF PASS and
-`signoff/kelbiq.toml` in SIGNOFF OPEN, because the model, sequencer and flow rows are
-not built, so KELBIQ as a whole is not signed off. Anything not met yet is listed, with
-its reason, in `signoff/pending`.
+Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Every row of the
+specification is now built and met in the runs above, but no whole `signoff run
+signoff/kelbiq.toml` of this design had finished when this was written, so KELBIQ is not
+yet signed off.
+Anything not met yet is listed, with its reason, in `signoff/pending`.
