@@ -89,15 +89,13 @@ at ff.
 | flow_setup, worst setup slack, slow and fast, 5 % derate | at least 0 ns | | | 4.92 ns | |
 | flow_hold, worst hold slack, slow and fast, 5 % derate | at least 0 ns | | | 0.155 ns | |
 
-The extracted tone, sweep, loop and ratio cells were read from the runs of the clean-clone
-CI run of commit e119f8b as they finished. The start-up, startup_function, offset,
-sequencer_power, model, logic and flow cells come from `signoff sim` runs of the same
-benches and design outside CI (each corner with `--samples 0`, and the 8 samples at tt for
-the offset), because that CI run had not reached them when this table was written. The
-noise cells come from the clean-clone CI run of dc5305d, whose core and noise bench this
-design keeps unchanged.
+The extracted cells were read from the runs of the clean-clone CI run of commit e119f8b as
+they finished (tone, sweep, loop, ratio, start-up at the four corners, model and noise).
+The offset, sequencer_power, logic and flow cells come from `signoff sim` runs of the same
+benches and design outside CI (the 8 samples at tt for the offset, tt alone for the
+others), because that CI run had not reached them when this table was written.
 
-The top draws 2.705 mW at tt over the start-up bench's tone (sequencer and pull-down
+The top draws 2.704 mW at tt over the start-up bench's tone (sequencer and pull-down
 included, start-up bench), beside the core's 2.70 mW in the power row (tone bench). The
 sequencer with its pull-down alone draws 3.15 uW in normal mode at 10 MHz against the
 0.2 mW allowed for it.

@@ -117,15 +117,13 @@ Corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 85 C) and f
 | start-up after a 1 us ramp (us) | extracted | 1.20 | 1.36 | 1.16 | 1.30 |
 | tone against H(z) after power-up (%) | extracted | 0.81 | 0.69 | 0.77 | 0.94 |
 | output noise 10 kHz to 1 MHz, .noise estimate (uVrms) | schematic | 206 | | | 244 |
-| output noise 10 kHz to 1 MHz, .noise estimate (uVrms) | extracted | 197 | | | 233 |
+| output noise 10 kHz to 1 MHz, .noise estimate (uVrms) | extracted | 197 | 158 | 206 | 233 |
 | model f-3dB against transistors (%) | model | 0.43 | 0.34 | 0.38 | 0.53 |
 
-The extracted tone, sweep, loop and ratio lines were read from the runs of the clean-clone
-CI run of commit e119f8b. The extracted start-up lines and the model's agreement and THD
-come from `signoff sim` runs of the same benches and design outside CI, the model's gain,
-corner and loss from `make model`, and the noise from the clean-clone CI run of dc5305d,
-whose core and noise bench are unchanged. The schematic phase margin and noise were run at
-tt, ss_cold and ff_hot only, and the noise table lists tt and the worst corner.
+The extracted lines were read from the runs of the clean-clone CI run of commit e119f8b,
+and the model's agreement and THD from the model bench of the same run. The model's gain,
+corner and loss come from `make model`, whose model bench gave the same figures. The
+schematic phase margin and noise were run at tt, ss_cold and ff_hot only.
 
 Offset before trim (start-up bench on the top, 8 seeded mismatch samples at tt, `signoff sim` outside CI): -14.5 to +8.6 mV,
 mean plus or minus 3 sigma. The filter has no trim.
@@ -133,7 +131,7 @@ mean plus or minus 3 sigma. The filter has no trim.
 | supply power at tt | figure | source |
 |---|---|---|
 | core, tone at 546.875 kHz | 2.70 mW | extracted, tone bench (CI run of e119f8b) |
-| top, start-up bench's tone at 937.5 kHz | 2.705 mW | extracted, start-up bench (`signoff sim` outside CI) |
+| top, start-up bench's tone at 937.5 kHz | 2.704 mW | extracted, start-up bench (CI run of e119f8b) |
 | sequencer and tmode pull-down, normal mode at 10 MHz | 3.15 uW (at most 200 uW) | sequencer as kit cells, sequencer_power bench (`signoff sim` outside CI) |
 
 | model parameters, fitted by the model bench of `make model` (extracted core) | tt | ss_cold | ss_hot | ff_hot |
