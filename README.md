@@ -90,10 +90,10 @@ at ff.
 | flow_hold, worst hold slack, slow and fast, 5 % derate | at least 0 ns | | | 0.155 ns | |
 
 The extracted cells were read from the runs of the clean-clone CI run of commit e119f8b as
-they finished (tone, sweep, loop, ratio, start-up at the four corners, model and noise).
-The offset, sequencer_power, logic and flow cells come from `signoff sim` runs of the same
+they finished (tone, sweep, loop, ratio, start-up at the four corners, model, noise, logic
+and flow). The offset and sequencer_power cells come from `signoff sim` runs of the same
 benches and design outside CI (the 8 samples at tt for the offset, tt alone for the
-others), because that CI run had not reached them when this table was written.
+other), because that CI run had not finished them when this table was written.
 
 The top draws 2.704 mW at tt over the start-up bench's tone (sequencer and pull-down
 included, start-up bench), beside the core's 2.70 mW in the power row (tone bench). The

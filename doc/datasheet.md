@@ -145,7 +145,7 @@ The test sequencer routed through the stock OpenROAD flow on sky130hd has 76 cel
 (829.5 um2 without taps and fill), no route violation, 4.92 ns of setup slack and
 0.155 ns of hold slack, the worst of the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C,
 1.95 V) corners with a 5 % derate at a 10 MHz clock. Its RTL passes its Icarus bench
-with no failure and its reset test with no unknown output (`signoff sim` runs of the logic and flow benches outside CI).
+with no failure and its reset test with no unknown output (logic and flow benches of the clean-clone CI run of commit e119f8b).
 
 ## Plots
 
