@@ -72,9 +72,10 @@ blocks: netlist build/synthesis.json
 	signoff sim benches/blocks/blocks.toml $(BLOCK_BENCHES) --corner $(LOCKED_CORNERS),$(CROSSINGS) \
 	  -j $(JOBS) --out build/blocks
 
-crossings: netlist build/synthesis.json
+crossings: netlist extracted sequencer build/synthesis.json
 	signoff sim benches/blocks/blocks.toml $(BLOCK_BENCHES) loop startup --corner $(CROSSINGS) \
 	  -j $(JOBS) --out build/crossings
+	signoff sim benches/blocks/top.toml startup_top ratio -j $(JOBS) --out build/crossings_top
 
 # the loop margin and both ratio readings over the sign-off's mismatch samples at tt
 mismatch: netlist extracted build/synthesis.json
@@ -109,7 +110,7 @@ flow:
 # DATASHEET
 # the model's curves at every corner and the top's start-up at tt, then the plots
 datasheet: model sequencer
-	signoff sim signoff/kelbiq.toml startup --corner tt --samples 0 --out build/datasheet
+	signoff sim signoff/kelbiq.toml startup_top --corner tt --samples 0 --out build/datasheet
 	$(PYTHON) doc/plots/datasheet_png.py
 
 # CHECKS

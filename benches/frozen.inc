@@ -95,6 +95,10 @@ ipr2n 0 oa2n dc 0 ac 0
 * DC PATHS
 * 1 GOhm across D and B, and a DC common-mode loop into each cmc: the network outputs
 * shifted by vbn - vcm, so the operating point settles where the CMFB would hold it
+* The switched-capacitor CMFB gives cmc no DC path, so a frozen state has no operating point
+* without one. The controlled sources are the only ones in a bench and stay outside the IP.
+* Through 1 GOhm each path is about 10^4 times weaker than the CMFB's capacitors at the
+* loop's crossover, so the margins read here are the circuit's own.
 rdc1p v1p sum1p 1g noisy=0
 rdc1n v1n sum1n 1g noisy=0
 rdc2p outp sum2p 1g noisy=0

@@ -108,5 +108,8 @@ foreach index 1 2 3 4
     end
   end
 end
+
+* RUN COST
+rusage time
 .endc
 .end

@@ -76,5 +76,8 @@ foreach cap g c
   let variance = onoise_total^2
   echo "$cap = $&variance" >> noise_sampled.txt
 end
+
+* RUN COST
+rusage time
 .endc
 .end

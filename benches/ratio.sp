@@ -5,6 +5,7 @@ KELBIQ test-mode capacitor ratios through the sequencer, two DC levels
 .include build/sequencer/sequencer.spice
 .include spice/kelbiq.spice
 .include tests/cases/ratio.sp
+.options klu
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
@@ -53,5 +54,8 @@ linearize v(clk) v(vdd) v(vcm) v(testp) v(testn) v(outp) v(outn) v(tlvl) v(tdone
 set wr_singlescale
 set wr_vecnames
 wrdata ratio.dat v(clk) v(vdd) v(vcm) v(testp) v(testn) v(outp) v(outn) v(tlvl) v(tdone)
+
+* RUN COST
+rusage time
 .endc
 .end

@@ -49,5 +49,8 @@ let en_loop_low = vdd_avg - en_loop_min
 compose mode_errors values en_sig_low en_loop_low rst_max tsel_max tlvl_max tdone_max
 let mode_error_mv = 1e3 * vecmax(mode_errors)
 print mode_error_mv
+
+* RUN COST
+rusage time
 .endc
 .end

@@ -1,10 +1,9 @@
-KELBIQ start-up from a 1 us supply ramp with tmode open, clocks and a tone running
+KELBIQ core start-up from a 1 us supply ramp in normal mode, clocks and a tone running
 .include spice/int1.spice
 .include spice/int2.spice
 .include spice/kelbiq_core.spice
-.include build/sequencer/sequencer.spice
-.include spice/kelbiq.spice
 .include tests/cases/startup.sp
+.options klu
 
 * SUPPLY AND REFERENCES
 * every node starts at 0 V; supply, vcm and iref ramp together over 1 us
@@ -19,6 +18,14 @@ vclk_ideal clk_level 0 pulse(0 1 50n 0.3n 0.3n 49.7n 100n)
 bclk clk_src 0 v = v(vdd) * v(clk_level)
 rclk clk_src clk 50
 
+* MODE NETS
+* The sequencer holds still in normal mode with tmode low, so its outputs are ties here
+* that follow the ramping supply. The top's own start-up with tmode open is startup_top.
+ren_sig vdd en_sig 1k
+ren_loop vdd en_loop 1k
+rrst rst 0 1k
+rtsel tsel 0 1k
+
 * INPUT
 * held tone about the ramping vcm from the first rising edge, 500 ohm a side
 xstim in_p in_n vcm_src startup_stimulus
@@ -28,19 +35,12 @@ rinn in_n inn 500
 * LOADS
 coutp outp 0 0.2p
 coutn outn 0 0.2p
-ctlvl tlvl 0 50f
-ctdone tdone 0 50f
 
-* OPEN TMODE
-* Only the top's pull-down holds tmode low. An open pin still leaks, so the bench draws
-* 10 nA into it from vdd, the direction that would arm the sequencer.
-ileak vdd tmode 10n
-
-xdut inp inn outp outn vcm iref clk tmode testp testn tlvl tdone vdd 0 kelbiq
+xdut inp inn outp outn vcm iref clk en_sig en_loop rst tsel testp testn vdd 0 kelbiq_core
 
 .control
 set num_threads=1
-save v(clk) v(vdd) i(vdd) v(vcm_src) v(inp) v(inn) v(xdut.xcore.v1p) v(xdut.xcore.v1n) v(outp) v(outn) v(tmode)
+save v(clk) v(vdd) i(vdd) v(vcm_src) v(inp) v(inn) v(xdut.v1p) v(xdut.v1n) v(outp) v(outn)
 tran 1n 7.35u uic
 
 * RECORD WINDOW
@@ -50,20 +50,18 @@ meas tran idd_avg avg i(vdd) from=4.05u to=7.25u
 let power_mw = -1e3 * vdd_avg * idd_avg
 print power_mw
 
-* the open tmode once the supply is up
-meas tran tmode_max max v(tmode) from=1u to=7.35u
-let tmode_max_mv = 1e3 * tmode_max
-print tmode_max_mv
-
-linearize v(clk) v(vdd) v(vcm_src) v(inp) v(inn) v(xdut.xcore.v1p) v(xdut.xcore.v1n) v(outp) v(outn)
+linearize v(clk) v(vdd) v(vcm_src) v(inp) v(inn) v(xdut.v1p) v(xdut.v1n) v(outp) v(outn)
 
 * common modes are judged against the reference source, because the switches that take
 * plates to vcm kick the pin side by tens of mV for a fraction of a ns at each edge
 let vcm_ref = v(vcm_src)
-let v1p = v(xdut.xcore.v1p)
-let v1n = v(xdut.xcore.v1n)
+let v1p = v(xdut.v1p)
+let v1n = v(xdut.v1n)
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat v(clk) v(vdd) vcm_ref v(inp) v(inn) v1p v1n v(outp) v(outn)
+
+* RUN COST
+rusage time
 .endc
 .end

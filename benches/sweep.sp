@@ -4,6 +4,7 @@ KELBIQ sweep, one coherent 200-sample multi-tone record
 .include spice/kelbiq_core.spice
 .include benches/normal_mode.inc
 .include tests/cases/sweep.sp
+.options klu
 
 xstim in_p in_n vcm_src sweep_stimulus
 
@@ -16,5 +17,8 @@ linearize v(clk) v(inp) v(inn) v(outp) v(outn) v(vcm)
 set wr_singlescale
 set wr_vecnames
 wrdata sweep.dat v(clk) v(inp) v(inn) v(outp) v(outn) v(vcm)
+
+* RUN COST
+rusage time
 .endc
 .end

@@ -4,6 +4,7 @@ KELBIQ tone at 546.875 kHz, 128-sample coherent record
 .include spice/kelbiq_core.spice
 .include benches/normal_mode.inc
 .include tests/cases/tone.sp
+.options klu
 
 xstim in_p in_n vcm_src tone_stimulus
 
@@ -23,5 +24,8 @@ linearize v(clk) v(inp) v(inn) v(outp) v(outn) v(vcm)
 set wr_singlescale
 set wr_vecnames
 wrdata tone.dat v(clk) v(inp) v(inn) v(outp) v(outn) v(vcm)
+
+* RUN COST
+rusage time
 .endc
 .end

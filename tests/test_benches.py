@@ -17,7 +17,8 @@ def deck(bench):
 
 
 def case(bench):
-    return json.loads((ROOT / "tests" / "cases" / f"{bench}.json").read_text())
+    name = {"startup_top": "startup"}.get(bench, bench)
+    return json.loads((ROOT / "tests" / "cases" / f"{name}.json").read_text())
 
 
 def tran(bench):
@@ -26,7 +27,7 @@ def tran(bench):
     return [seconds(field) for field in fields[1:] if field != "uic"]
 
 
-@pytest.mark.parametrize("bench", ["tone", "sweep", "startup", "ratio"])
+@pytest.mark.parametrize("bench", ["tone", "sweep", "startup", "startup_top", "ratio"])
 def test_record_covers_the_case_and_little_more(bench):
     stop = tran(bench)[0]
     assert case(bench)["stop_time"] - 1e-12 <= stop < case(bench)["stop_time"] + 0.5e-6
@@ -40,7 +41,7 @@ def test_saving_starts_before_the_first_sample(bench):
     assert first_sample - 0.5e-6 < start < first_sample
 
 
-@pytest.mark.parametrize("bench", ["tone", "startup"])
+@pytest.mark.parametrize("bench", ["tone", "startup", "startup_top"])
 def test_power_window_is_the_record(bench):
     settings = case(bench)
     begin = settings["first_rise"] + settings["settle_periods"] * settings["period"]
@@ -57,7 +58,7 @@ def instances(text, cell):
     return [line.split() for line in text.splitlines() if line.startswith("x") and line.split()[-1] == cell]
 
 
-@pytest.mark.parametrize("bench", ["ratio", "startup"])
+@pytest.mark.parametrize("bench", ["ratio", "startup_top"])
 def test_benches_hold_the_top_with_its_sequencer(bench):
     text = deck(bench)
     [top] = instances(text, "kelbiq")
@@ -69,11 +70,34 @@ def test_benches_hold_the_top_with_its_sequencer(bench):
 
 def test_startup_leaves_tmode_open():
     # nothing but the top and a leakage towards vdd reaches tmode
-    netlist = deck("startup").split(".control")[0].splitlines()[1:]
+    netlist = deck("startup_top").split(".control")[0].splitlines()[1:]
     devices = [line.split() for line in netlist if line[:1].isalpha()]
     touching = [fields for fields in devices if "tmode" in fields[1:-1]]
     assert [fields[0] for fields in touching] == ["ileak", "xdut"]
     assert touching[0][1:] == ["vdd", "tmode", "10n"]
+
+
+def test_core_startup_ties_the_modes_to_normal_mode():
+    text = deck("startup")
+    [core] = instances(text, "kelbiq_core")
+    assert not instances(text, "kelbiq") and "build/sequencer" not in text
+    assert core[8:12] == ["en_sig", "en_loop", "rst", "tsel"]
+    ties = {fields[0]: fields[1:3] for fields in (line.split() for line in text.splitlines())
+            if fields and fields[0] in ("ren_sig", "ren_loop", "rrst", "rtsel")}
+    assert ties == {"ren_sig": ["vdd", "en_sig"], "ren_loop": ["vdd", "en_loop"],
+                    "rrst": ["rst", "0"], "rtsel": ["tsel", "0"]}
+
+
+# SOLVER
+# KLU in every transient deck; it breaks .noise, so never in the noise deck
+@pytest.mark.parametrize("bench", ["tone", "sweep", "ratio", "startup", "startup_top",
+                                   "model/blocks", "model/record"])
+def test_transient_decks_use_klu(bench):
+    assert re.search(r"^\.options klu$", deck(bench), re.MULTILINE)
+
+
+def test_noise_deck_keeps_the_default_solver():
+    assert "klu" not in deck("noise").lower()
 
 
 def test_ratio_drives_tmode_through_a_resistance():

@@ -1,6 +1,7 @@
 KELBIQ model bench: both integrators accumulate with the loop branches parked
 * python3 -m kelbiq.model_bench runs this deck with the corner, the cells, the SPICE levels
 * above them and the generated stimulus included after the title line
+.options klu
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
@@ -42,5 +43,8 @@ tran 1n 5.85u 2.45u
 set wr_singlescale
 set wr_vecnames
 wrdata blocks.dat v(clk) v(inp) v(inn) v(outp) v(outn) v(vcm) v(xdut.v1p) v(xdut.v1n) v(xdut.sum1p) v(xdut.sum1n) v(xdut.sum2p) v(xdut.sum2n)
+
+* RUN COST
+rusage time
 .endc
 .end

@@ -106,7 +106,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 doc/plots/datasheet_png.py")
     parser.add_argument("--model", type=pathlib.Path, default=pathlib.Path("build/model"))
     parser.add_argument("--startup", type=pathlib.Path,
-                        default=pathlib.Path("build/datasheet/spec/startup/tt/startup.dat"))
+                        default=pathlib.Path("build/datasheet/spec/startup_top/tt/startup.dat"))
     parser.add_argument("--out", type=pathlib.Path, default=pathlib.Path("doc/plots"))
     arguments = parser.parse_args(argv)
 

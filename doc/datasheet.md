@@ -190,9 +190,12 @@ clock, two DC levels and a voltmeter on testp/testn and outp/outn.
 3. Give 3 more reset edges and 8 accumulate edges. After 3 hold edges, in the last hold
    cycle, read v1(L0) = testp - testn and v2(L0) = outp - outn.
 4. The next rising edge starts the reset for level 1 (tlvl rises). Stop clk low, apply
-   L1 = +0.12 V, restart clk, and give 3 reset, 8 accumulate and 3 hold edges. tdone then
-   rises, and v1(L1) and v2(L1) are read.
-5. Lower tmode. The part is back in normal mode at once.
+   L1 = +0.12 V, restart clk, and give 3 reset, 8 accumulate and 3 hold edges. In the last
+   hold cycle, read v1(L1) and v2(L1). One more rising edge ends the sequence and tdone
+   rises. The test pins hold their levels until tmode falls.
+5. Stop clk, at either level, and lower tmode. The part is back in normal mode at once, and
+   clk can then restart at 10 MHz. tmode must not fall while clk runs, because a fall just
+   after a falling clk edge lands in the phase generator's mode capture window.
 
 The ratios are
 
