@@ -104,6 +104,31 @@ module sequencer_tb;
   always @(outputs)
     if (watch_normal) fail($sformatf("outputs moved to %b in normal mode", outputs));
 
+  // MODE LINE TIMING
+  // The phase generator captures the mode lines at the falling clk edge, so apart from the
+  // clear by tmode they may move only just after a rising edge, and never in normal mode.
+  localparam real MOVE_WINDOW = 1.0;     // after the rising edge
+  logic [3:0] mode_lines;
+  assign mode_lines = {en_sig, en_loop, rst, tsel};
+  realtime last_rise = -1.0e9;
+  realtime last_fall = -1.0e9;
+  int mode_moves = 0;
+
+  always @(posedge clk) last_rise = $realtime;
+  always @(negedge tmode) last_fall = $realtime;
+
+  always @(mode_lines)
+    if (checking) begin
+      mode_moves++;
+      if (tmode !== 1'b1) begin
+        if ($realtime != last_fall)
+          fail($sformatf("mode lines moved to %b with tmode low, %.3f ns after it fell",
+                         mode_lines, $realtime - last_fall));
+      end else if (clk !== 1'b1 || $realtime - last_rise > MOVE_WINDOW)
+        fail($sformatf("mode lines moved to %b with clk %b, %.3f ns after the last rising edge",
+                       mode_lines, clk, $realtime - last_rise));
+    end
+
   // TESTER
   task automatic set_tmode(input logic value);
     tmode = value;
@@ -139,6 +164,26 @@ module sequencer_tb;
 
   task automatic drop_tmode(input real at);
     cycle(TEST_PERIOD / 2, at, 1'b0);
+  endtask
+
+  // The test procedure ends with clk stopped. One more rising edge is given, the clock
+  // stays high or falls and stays low, and tmode falls a given time into the stop. The
+  // clock then restarts with the edge it stopped before, and the part runs in normal mode.
+  task automatic stopped_drop(input logic level, input real at);
+    clk = 1'b1;
+    if (!level) #(TEST_PERIOD / 2) clk = 1'b0;
+    #(at) set_tmode(1'b0);
+    #0.001;
+    if (mode_lines !== NORMAL[5:2])
+      fail($sformatf("mode lines %b 1 ps after tmode fell with clk stopped %b, not normal mode",
+                     mode_lines, level));
+    #(CLOCK_STOP - at - 0.001);
+    if (level) begin
+      clk = 1'b0;
+      #(TEST_PERIOD / 2);
+    end
+    cycles(3);
+    if (outputs !== NORMAL) fail($sformatf("outputs %b after the clock restarted in normal mode", outputs));
   endtask
 
   // The clock stays low in the first reset cycle while the tester applies the level
@@ -193,9 +238,8 @@ module sequencer_tb;
     stopped_cycle(levels[1]);
     cycles(LEVEL_EDGES - 1);
     read_cycle(1'b1, first[1], second[1]);
-    cycles(4);
-    drop_tmode(MODE_DELAY);
-    cycles(4);
+    cycles(3);
+    stopped_drop(1'b0, MODE_DELAY);
 
     $display("level 0: x %.3f V, v1 %.9f V, v2 %.9f V", levels[0], first[0], second[0]);
     $display("level 1: x %.3f V, v1 %.9f V, v2 %.9f V", levels[1], first[1], second[1]);
@@ -233,6 +277,19 @@ module sequencer_tb;
         drop_tmode(drop_points[index]);
         cycles(3);
       end
+  endtask
+
+  // TMODE LOW WITH THE CLOCK STOPPED IN EVERY CYCLE
+  // Each cycle of the sequence is stopped high and low, and tmode falls at each quarter
+  // period into the stop.
+  task automatic stopped_drop_runs;
+    for (int count = 1; count <= DONE_EDGE + 2; count++)
+      for (int level = 1; level >= 0; level--)
+        for (int quarter = 1; quarter <= 4; quarter++) begin
+          raise_tmode;
+          cycles(count - 1);
+          stopped_drop(level[0], quarter * TEST_PERIOD / 4);
+        end
   endtask
 
   // UNUSED STATE CODES
@@ -276,7 +333,9 @@ module sequencer_tb;
     normal_mode_run;
     ratio_run;
     abort_runs;
+    stopped_drop_runs;
     unused_state_runs;
+    $display("%0d mode line moves checked", mode_moves);
     $display("failures = %0d", failures);
     $finish;
   end
