@@ -11,12 +11,16 @@ namespace eval caps {
     variable bottom_net {D,p v1p D,n v1n C,p c_p_l C,n c_n_l G,p g_p_l G,n g_n_l}
 
     # Riser x and pin height per net. Top plates rise on metal3 beside the
-    # right edge, bottom plates on metal1 beside their own pins.
+    # right edge, bottom plates on metal1 beside their own pins. A vss riser
+    # on metal1 sits between the v1 and summing risers because without it the
+    # v1 riser next to the summing risers couples to one half only.
     variable riser {
         sump {60.0 12} sumn {61.2 -12} c_p_r {62.4 8} c_n_r {63.6 -8} g_p_r {64.8 4} g_n_r {66.0 -4}
-        v1p {58.0 16} v1n {59.0 -16}
+        v1p {56.0 25.8} v1n {57.0 -25.8}
         c_p_l {-59.0 8} c_n_l {-60.0 -8} g_p_l {-61.0 4} g_n_l {-62.0 -4}
     }
+    variable shield_x 58.5
+    variable shield_y 32.35    ;# in the dummy column's metal3 between rows 3 and 4
     variable left_edge -63.0
     variable right_edge 67.5
     variable top_edge 43.5
@@ -91,20 +95,21 @@ proc draw_caps {} {
                     caps_square via3 [expr {$xc + $d * 2.81}] [expr {$yc - $s * 0.73}] 0.32
                 } elseif {($i + $k) % 2} {
                     caps_paint metal4 [expr {$xc - 0.5}] [expr {$yc - $s * 3.4}] [expr {$xc + 0.5}] [expr {$yc - $s * 2.9}]
-                    caps_square via2 $xc [expr {$yc + $s * 1.95}] 0.3
+                    caps_square via2 $xc [expr {$yc + $s * 2.75}] 0.3
                 } else {
                     caps_paint metal4 [expr {$xc - 0.5}] [expr {$yc + $s * 1.45}] [expr {$xc + 0.5}] [expr {$yc + $s * 1.95}]
-                    caps_square via2 $xc [expr {$yc + $s * 2.75}] 0.3
+                    caps_square via2 $xc [expr {$yc + $s * 1.95}] 0.3
                 }
             }
             if {$k == $caps::ring_row} continue
 
             # Row tracks
             # The metal4 tracks stay 0.4 um from every top plate, the spacing
-            # needed beside metal wider than 3 um.
+            # needed beside metal wider than 3 um. The inner bottom track runs
+            # under the inner top track, so neither lies over the other half.
             set first [caps_column_x 0]
             set last [caps_column_x [expr {$caps::columns - 1}]]
-            foreach side {outer inner} v4 {-3.6375 2.1775} v2 {1.95 2.75} {
+            foreach side {outer inner} v4 {-3.6375 2.1775} v2 {2.75 1.95} {
                 set top [caps_net top_net $k $s $side]
                 set x [lindex [dict get $caps::riser $top] 0]
                 set y [expr {$yc + $s * $v4}]
@@ -163,6 +168,16 @@ proc draw_caps {} {
         }
         set outer [expr {$x > 0 ? $caps::right_edge : $caps::left_edge}]
         caps_pin $net metal2 $inner [expr {$pin - 0.4}] $outer [expr {$pin + 0.4}]
+    }
+
+    # VSS SHIELD RISER
+    # tied at both ends to the metal3 of the dummy column left of it
+    set y $caps::shield_y
+    caps_paint metal1 $caps::shield_x [expr {-$y - 0.4}] [expr {$caps::shield_x + 0.5}] [expr {$y + 0.4}]
+    foreach s {1 -1} {
+        caps_square via1 [expr {$caps::shield_x + 0.25}] [expr {$s * $y}] 0.3
+        caps_paint metal2 57.4 [expr {$s * $y - 0.2}] [expr {$caps::shield_x + 0.5}] [expr {$s * $y + 0.2}]
+        caps_square via2 57.55 [expr {$s * $y}] 0.3
     }
 
     # SUBSTRATE TAPS AND VSS STUBS
@@ -243,10 +258,14 @@ proc sw_device {name model w l nf x top} {
 # metal2 track of their net, which also joins the nfet and pfet of the switch.
 proc sw_gate {kind name xn xp ya yb en enb top edge spanvar} {
     upvar $spanvar span
-    set pfet [dict get {tg_sig {sky130_fd_pr__pfet_01v8_lvt 7 0.35 2}
-                        tg_lvt {sky130_fd_pr__pfet_01v8 4 0.15 1}} $kind]
-    set devices [list [list n sky130_fd_pr__nfet_01v8_lvt 8 0.15 1 $xn $en] \
-                     [list p {*}$pfet $xp $enb]]
+    set devices [dict get {
+        tg_sig {{n sky130_fd_pr__nfet_01v8_lvt 8 0.15 1} {p sky130_fd_pr__pfet_01v8_lvt 7 0.35 2}}
+        tg_lvt {{n sky130_fd_pr__nfet_01v8_lvt 8 0.15 1} {p sky130_fd_pr__pfet_01v8 4 0.15 1}}
+        nfet_lvt {{n sky130_fd_pr__nfet_01v8_lvt 1 0.15 1}}
+    } $kind]
+    set devices [lmap device $devices {
+        concat $device [expr {[lindex $device 0] eq "n" ? [list $xn $en] : [list $xp $enb]}]
+    }]
     foreach device $devices {
         lassign $device type model w l nf x control
         sw_device ${name}_$type $model $w $l $nf $x $top
@@ -287,9 +306,45 @@ proc sw_taps {diff contact x1 x2 y} {
     sw_pair mcon [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]
 }
 
+# TRACK OVER THE DEVICES
+# A net whose stripes must not meet the tracks below it gets a short piece of
+# metal2 over each group of its stripes, and a metal3 riser between two control
+# columns lifts it to its own track beyond the device tops.
+proc sw_over {net mirror y y_over xs columns right} {
+    set groups {}
+    set group {}
+    foreach x [lsort -real $xs] {
+        if {[llength $group] && $x - [lindex $group end] > 3.0} {
+            lappend groups $group
+            set group {}
+        }
+        lappend group $x
+    }
+    lappend groups $group
+    foreach group $groups {
+        set x1 [expr {[lindex $group 0] - 0.2}]
+        set x2 [expr {[lindex $group end] + 0.2}]
+        set left 0.0
+        dict for {name column} $columns {
+            if {$column <= [lindex $group 0] && $column > $left} {set left $column}
+        }
+        set x [expr {$left + 1.2}]
+        sw_pair metal2 [expr {min($x1, $x - 0.3)}] [expr {$y - 0.4}] [expr {max($x2, $x + 0.3)}] [expr {$y + 0.4}]
+        sw_via2 $x $y
+        sw_pair metal3 [expr {$x - 0.25}] [expr {$y - 0.3}] [expr {$x + 0.25}] [expr {$y_over + 0.3}]
+        sw_via2 $x $y_over
+    }
+    sw_pair metal2 0 [expr {$y_over - 0.4}] $right [expr {$y_over + 0.4}]
+    foreach x [list 0 [expr {$right - 0.8}]] {
+        sw_pin $net metal2 $x [expr {$y_over - 0.4}] [expr {$x + 0.8}] [expr {$y_over + 0.4}]
+        sw_pin $mirror metal2 $x [expr {-$y_over - 0.4}] [expr {$x + 0.8}] [expr {-$y_over + 0.4}]
+    }
+}
+
 # SWITCH BANK
-# A switch row is name, kind, p-half nets of both terminals, en and enb. A track
-# row is p-half net, n-half net, y and its exits (left, right, or port for a stub).
+# A switch row is name, kind, p-half nets of both terminals, en and enb (- for a lone
+# NMOS). A track row is p-half net, n-half net, y and its exits (left, right, port for
+# a stub, or over for a track beyond the device tops).
 proc sw_bank {cell switches tracks top} {
     load $cell -force
     drc off
@@ -306,7 +361,7 @@ proc sw_bank {cell switches tracks top} {
     set pcontrols {}
     foreach {name kind a b en enb} $switches {
         lappend ncontrols $en
-        lappend pcontrols $enb
+        if {$enb ne "-"} {lappend pcontrols $enb}
     }
     set x 0.0
     foreach net [list vss {*}$ncontrols vcm {*}$ports {*}$pcontrols vdd] {
@@ -320,7 +375,8 @@ proc sw_bank {cell switches tracks top} {
     # Switches
     array set span {}
     foreach {name kind a b en enb} $switches {
-        sw_gate $kind $name $column($en) $column($enb) $level($a) $level($b) \
+        set xp [expr {$enb eq "-" ? 0 : $column($enb)}]
+        sw_gate $kind $name $column($en) $xp $level($a) $level($b) \
             $en $enb $top $edge span
     }
 
@@ -348,6 +404,10 @@ proc sw_bank {cell switches tracks top} {
 
     # Tracks and their exits
     foreach {net mirror y exits} $tracks {
+        if {"over" in $exits} {
+            sw_over $net $mirror $y [expr {$top + 2.8}] $span($y) [array get column] $right
+            continue
+        }
         set x1 [expr {[tcl::mathfunc::min {*}$span($y)] - 0.4}]
         set x2 [expr {[tcl::mathfunc::max {*}$span($y)] + 0.4}]
         if {$exits eq "port"} {
@@ -396,14 +456,14 @@ proc draw_swr {} {
         g_sum tg_lvt g_p_r sump  sig_sum1e  sig_sum1e_b
         c_rcm tg_lvt c_p_r vcm   loop_rcm2e loop_rcm2e_b
         c_sum tg_lvt c_p_r sump  loop_sum1e loop_sum1e_b
-        rst   tg_sig v1p   sump  rst_q      rst_q_b
+        rst   nfet_lvt sump v1p  rst_q      -
         test  tg_sig v1p   testp tsel_q     tsel_q_b
     } {
         vcm   vcm   0  {}
         g_p_r g_n_r 4  left
         c_p_r c_n_r 8  left
         sump  sumn  12 {left right}
-        v1p   v1n   16 {left right}
+        v1p   v1n   21.0 over
         testp testn 20 port
     } 23.0
 }
@@ -835,11 +895,12 @@ proc draw_ota {} {
 set parts {swl caps swr ota}
 set gap 3.0
 
-# Buses between neighbours, metal2 at these heights
+# Buses between neighbours, metal2 at these heights, or at two heights with a jog
+# in the gap
 set buses {
     swl  {g_p_l 4 g_n_l -4 c_p_l 8 c_n_l -8}
-    caps {g_p_r 4 g_n_r -4 c_p_r 8 c_n_r -8 sump 12 sumn -12 v1p 16 v1n -16}
-    swr  {sump 12 sumn -12 v1p 16 v1n -16}
+    caps {g_p_r 4 g_n_r -4 c_p_r 8 c_n_r -8 sump 12 sumn -12 v1p 25.8 v1n -25.8}
+    swr  {sump 12 sumn -12 v1p {25.8 16} v1n {-25.8 -16}}
 }
 
 # Metal3 stubs leaving each part: net, x in the part, width, edges
@@ -854,11 +915,11 @@ set stubs {
         vss 0.0 1.6 tb
     }
     swr {
-        vss 0.8 1.6 tb  vdd 37.6 1.6 tb  vcm 18.0 0.8 tb  testp 20.4 0.8 t  testn 20.4 0.8 b
+        vss 0.8 1.6 tb  vdd 35.2 1.6 tb  vcm 18.0 0.8 tb  testp 20.4 0.8 t  testn 20.4 0.8 b
         sig_rcm2e 3.6 0.8 t  sig_sum1e 6.0 0.8 t  loop_rcm2e 8.4 0.8 t  loop_sum1e 10.8 0.8 t
         rst_q 13.2 0.8 t  tsel_q 15.6 0.8 t
         sig_rcm2e_b 22.8 0.8 t  sig_sum1e_b 25.2 0.8 t  loop_rcm2e_b 27.6 0.8 t
-        loop_sum1e_b 30.0 0.8 t  rst_q_b 32.4 0.8 t  tsel_q_b 34.8 0.8 t
+        loop_sum1e_b 30.0 0.8 t  tsel_q_b 32.4 0.8 t
     }
     ota {
         p1 1.4 0.8 t  p2 3.8 0.8 t  p1_b 6.2 0.8 t  p2_b 8.6 0.8 t  vbn 12.8 0.8 t
@@ -920,13 +981,16 @@ set next(swl) caps
 set next(caps) swr
 set next(swr) ota
 foreach {part nets} $buses {
-    foreach {net y} $nets {
+    foreach {net heights} $nets {
         set x1 $edge_right($part)
         set x2 $edge_left($next($part))
+        set mid [expr {($x1 + $x2) / 2.0}]
+        lassign [list {*}$heights {*}$heights] y y_next
+        int1_paint metal2 $x1 [expr {$y - 0.4}] [expr {$mid + 0.4}] [expr {$y + 0.4}]
+        int1_paint metal2 [expr {$mid - 0.4}] [expr {$y - 0.4}] [expr {$mid + 0.4}] [expr {$y_next + 0.4}]
+        int1_paint metal2 [expr {$mid - 0.4}] [expr {$y_next - 0.4}] $x2 [expr {$y_next + 0.4}]
         if {$net in {sump sumn v1p v1n} && $part eq "swr"} {
-            int1_port $net metal2 $x1 [expr {$y - 0.4}] $x2 [expr {$y + 0.4}]
-        } else {
-            int1_paint metal2 $x1 [expr {$y - 0.4}] $x2 [expr {$y + 0.4}]
+            int1_port $net metal2 $x1 [expr {$y_next - 0.4}] $x2 [expr {$y_next + 0.4}]
         }
     }
 }

@@ -4,7 +4,7 @@
 + vbn vbp vcn vcp p1 p1_b p2 p2_b
 + sig_in1 sig_in1_b sig_lcm2 sig_lcm2_b sig_rcm2e sig_rcm2e_b sig_sum1e sig_sum1e_b
 + loop_in1 loop_in1_b loop_lcm2 loop_lcm2_b loop_rcm2e loop_rcm2e_b loop_sum1e loop_sum1e_b
-+ rst_q rst_q_b tsel_q tsel_q_b vdd vss
++ rst_q tsel_q tsel_q_b vdd vss
 
 * AMPLIFIER
 * sump is the summing node that D ties to v1p, so it is the inverting input
@@ -35,8 +35,13 @@ xc_n_rcm c_n_r vcm loop_rcm2e loop_rcm2e_b vdd vss tg_lvt
 xc_n_sum c_n_r sumn loop_sum1e loop_sum1e_b vdd vss tg_lvt
 
 * RESET AND TEST GATES
-xrst_p v1p sump rst_q rst_q_b vdd vss tg_sig
-xrst_n v1n sumn rst_q rst_q_b vdd vss tg_sig
+* The reset switch is a lone lvt NMOS because it only has to pass the summing node's level
+* near vcm. W 1 L 0.15 keeps its strips across D small and still clears D within the reset
+* cycles at ss_cold. A transmission gate here read G/D low in the drawn cell.
+xrst_p v1p rst_q sump vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29
++ pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xrst_n v1n rst_q sumn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29
++ pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 xtest_p v1p testp tsel_q tsel_q_b vdd vss tg_sig
 xtest_n v1n testn tsel_q tsel_q_b vdd vss tg_sig
 

@@ -20,7 +20,7 @@ xint1 inp inn outp outn v1p v1n v1p v1n sum1p sum1n cmc1 testp testn vcm
 + vbn vbp vcn vcp p1 p1_b p2 p2_b
 + sig_in1 sig_in1_b sig_lcm2 sig_lcm2_b sig_rcm2e sig_rcm2e_b sig_sum1e sig_sum1e_b
 + loop_in1 loop_in1_b loop_lcm2 loop_lcm2_b loop_rcm2e loop_rcm2e_b loop_sum1e loop_sum1e_b
-+ rst_q rst_q_b tsel_q tsel_q_b vdd vss int1
++ rst_q tsel_q tsel_q_b vdd vss int1
 xint2 inp inn v1p v1n outp outn outp outn sum2p sum2n cmc2 vcm
 + vbn vbp vcn vcp p1 p1_b p2 p2_b
 + sig_in1 sig_in1_b sig_lcm2 sig_lcm2_b sig_rcm1e sig_rcm1e_b sig_sum2e sig_sum2e_b
@@ -29,6 +29,10 @@ xint2 inp inn v1p v1n outp outn outp outn sum2p sum2n cmc2 vcm
 + rst_q rst_q_b vdd vss int2
 
 * WIRE LOADS
+* The join from each OTA output to its network side is about 120 um long and is not
+* drawn, so it gets the 18 fF that Magic gave a trial route of it over the drawn cell.
+cw_v1p v1p vss 18f
+cw_v1n v1n vss 18f
 cw_inp inp vss 40f
 cw_inn inn vss 40f
 cw_outp outp vss 40f

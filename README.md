@@ -143,14 +143,68 @@ mirror-symmetric about its horizontal axis, p half above.
   alternate along each row, so every group's centroid is at the centre (the D groups
   sit 1.6 um off, because each drops one end unit to leave 31). Top plates face the
   summing-node side.
+- In every row the inner bottom-plate track runs under the inner top-plate track, so each
+  top-plate track lies over its own half's bottom track.
+- The v1 risers sit 3 um left of the summing risers with a vss riser between them, which
+  gives both halves the same couplings.
+- The reset switch is a lone lvt NMOS of W 1 um. In the right bank the v1 tracks run
+  beyond the device tops and drop through metal3 to short pieces over the reset and test
+  stripes, so no summing-node stripe runs under v1.
+- The join from each OTA output to v1 is not drawn, because the loop bench opens it. The
+  core carries 18 fF on each v1 for it, the capacitance that Magic extracted for a trial
+  route of 120 um over the drawn cell.
 - The OTA's input pair is ABBA with dummy fingers at both ends and a substrate guard
   ring, the fold PMOS are interdigitated ABBAABBA and the sink NMOS ABBA.
 - Every port of `spice/int1.spice` is labelled on metal in the top cell.
 
-From the clean-clone CI run: area 40,210 um2 (about 373 by 108 um), wiring capacitance 2,846 fF (Magic,
-capacitance only). DRC (KLayout's deck and Magic's full rules) and LVS pass, and the
-planted layout fault (`tests/faults/g_sum_on_v1.patch`, G's summing-node switches drawn
-onto v1p and v1n) fails LVS.
+The couplings that set G/D are listed below for both halves, from Magic's flat extraction
+(`signoff extract signoff/int1.toml int1`, capacitance only) of the cell as first drawn
+(commit 7b1ae22, with a tg_sig reset switch) and of the cell now. The G island is G's
+right plate, which sits on the summing node while G transfers its charge. The halves move
+in opposite directions, so a coupling to the other half's plate counts against its own
+half. The last row compares the wiring that G and D carry for each unit, which is the
+shift of the ratio that these couplings alone cause. It agrees with the bench for the cell
+as first drawn, while the bench reads the cell now about 0.08 % lower than this row.
+
+| Coupling (fF) | p before | n before | p now | n now |
+|---|---|---|---|---|
+| summing node to own v1 | 95.07 | 95.02 | 90.29 | 90.29 |
+| summing node to the other v1 | 23.22 | 22.30 | 22.21 | 22.22 |
+| D wiring (own minus other) | 71.85 | 72.72 | 68.08 | 68.08 |
+| G island to own G bottom plate | 45.81 | 45.81 | 45.81 | 45.81 |
+| G island to the other half's G bottom plate | 11.54 | 11.54 | 11.54 | 11.54 |
+| summing node to own G bottom plate | 3.25 | 3.25 | 3.58 | 3.58 |
+| summing node to the other G bottom plate | 3.58 | 3.58 | 3.25 | 3.25 |
+| G wiring (own minus other, both paths) | 33.93 | 33.93 | 34.61 | 34.61 |
+| G island to own v1 | 0.72 | 0.74 | 0.00 | 0.00 |
+| G island to the other v1 | 0.25 | 0.23 | 0.03 | 0.04 |
+| summing node to own G island | 3.75 | 3.90 | 3.76 | 3.91 |
+| G island to the other G island | 23.30 | 23.30 | 23.30 | 23.30 |
+| summing node to the other summing node | 48.98 | 48.98 | 48.98 | 48.98 |
+| G/16 minus D/31 per unit, % of a 50.2 fF unit | -0.42 | -0.48 | -0.06 | -0.06 |
+
+From the sign-off run of the cell (`signoff run signoff/int1.toml -j 2`, report in
+`build/signoff/int1`): area 39,952 um2 (371.3 by 107.6 um), wiring capacitance 2,816 fF
+(Magic, capacitance only), and an OTA phase margin of 73.6 to 83.4 degrees over the four
+locked corners (least at ff_hot). DRC (KLayout's deck and Magic's full rules) and LVS
+pass, and the planted layout fault (`tests/faults/g_sum_on_v1.patch`, G's summing-node
+switches drawn onto v1p and v1n) fails LVS.
+
+The ratio and the response were simulated with `signoff sim signoff/kelbiq.toml`
+(`--samples 0`, run folders under `build/layout`), with the extracted cell in the core
+unless the source says schematic. The drawn cell reads 0.140 % below the schematic at tt.
+At ss_cold the two accumulated levels of v1 have magnitudes within 0.1 mV of each other,
+as at tt, so the reset still clears D within its cycles.
+
+| Figure | Corner | Source | Run folder | Value |
+|---|---|---|---|---|
+| ratio_int1 | tt | extracted | `ratio_tt` | -0.252 % |
+| ratio_int1 | tt | schematic | `ratio_tt_schematic` | -0.112 % |
+| ratio_int1, cell as first drawn | tt | extracted | `ratio_tt` at commit 7b1ae22 | -0.542 % |
+| ratio_int1 | ss_cold | extracted | `ratio_ss_cold` | -0.233 % |
+| f-3dB | tt | extracted | `sweep_tt` | 0.9971 MHz |
+| f-3dB | ff_hot | extracted | `sweep_ff_hot` | 0.9966 MHz |
+| f-3dB | ss_cold | extracted | `sweep_ss_cold` | 0.9969 MHz |
 
 ## Pins
 
