@@ -29,20 +29,25 @@ OUTPUTS = [
     ("loop", "sum1e", "ph1e", "and"), ("loop", "sum2e", "ph2e", "and"),
 ]
 
-# SIZES (W in um, L = 0.15 um unless given)
+# SIZES (W in um as (NMOS, PMOS), L = 0.15 um unless given)
 DRIVER = (3.0, 7.0)
-NAND_PRE = (1.0, 1.0)
-NOR_PRE = (0.6, 2.0)
-RAIL_INV = (1.0, 2.0)
-RAIL_NAND = (2.0, 2.0)
+GATE_NAND = (6.0, 7.0)
+GATE_NOR = (3.0, 14.0)
+CLOCK_INV = (1.0, 2.0)
+REQUEST_NOR = (0.6, 1.8)
+ACTIVE_NAND = (1.5, 1.5)
+EARLY_RAIL = (2.0, 4.5)
+LATE_RAIL = (3.0, 4.0)
+RAIL_INVERSE = (1.0, 2.0)
 LOGIC_INV = (0.42, 0.84)
-LOGIC_NOR = (0.42, 1.26)
-LOGIC_NAND = (0.84, 0.84)
-GAP_STAGES = 4
-GAP_LENGTH = 1.0
-LEAD_STAGES = 2
-LEAD_LENGTH = 0.8
-DELAY_WIDTH = (0.42, 0.84)
+LATCH_INV = (1.5, 3.0)
+MODE_BUFFER = (1.0, 2.0)
+KEEPER = (0.42, 0.42)
+TRANSFER = (0.64, 0.64)
+KEEPER_LENGTH = 2.5
+GAP_STAGES = 2
+GAP_LENGTH = 1.7
+LEAD_LENGTH = 0.7
 
 MOS_PROPS = ('ad="\'int((nf+1)/2) * W/nf * 0.29\'" pd="\'2*int((nf+1)/2) * (W/nf + 0.29)\'"\n'
              'as="\'int((nf+2)/2) * W/nf * 0.29\'" ps="\'2*int((nf+2)/2) * (W/nf + 0.29)\'"\n'
@@ -53,6 +58,10 @@ PIN_SYMBOL = {"in": "ipin", "out": "opin", "inout": "iopin"}
 
 def fmt(value):
     return f"{value:g}"
+
+
+def widths(size):
+    return f"{fmt(size[0])} / {fmt(size[1])} um"
 
 
 class Sheet:
@@ -113,32 +122,32 @@ def inv(sheet, note, a, y, size, length=0.15):
     sheet.place(note, [("n", y, a, "vss", wn, length), ("p", y, a, "vdd", wp, length)])
 
 
-def nand2(sheet, note, a, b, y, size):
+def nand2(sheet, note, near, far, y, size):
+    """NAND2 whose input near sits next to the output in the NMOS stack."""
     wn, wp = size
     middle = f"{y}_stack"
-    sheet.place(note, [("n", y, a, middle, wn, 0.15), ("n", middle, b, "vss", wn, 0.15),
-                       ("p", y, a, "vdd", wp, 0.15), ("p", y, b, "vdd", wp, 0.15)])
+    sheet.place(note, [("n", y, near, middle, wn, 0.15), ("n", middle, far, "vss", wn, 0.15),
+                       ("p", y, near, "vdd", wp, 0.15), ("p", y, far, "vdd", wp, 0.15)])
 
 
-def nor2(sheet, note, a, b, y, size):
+def nor2(sheet, note, near, far, y, size):
+    """NOR2 whose input near sits next to the output in the PMOS stack."""
     wn, wp = size
     middle = f"{y}_stack"
-    sheet.place(note, [("n", y, a, "vss", wn, 0.15), ("n", y, b, "vss", wn, 0.15),
-                       ("p", middle, a, "vdd", wp, 0.15), ("p", y, b, middle, wp, 0.15)])
+    sheet.place(note, [("n", y, near, "vss", wn, 0.15), ("n", y, far, "vss", wn, 0.15),
+                       ("p", middle, far, "vdd", wp, 0.15), ("p", y, near, middle, wp, 0.15)])
 
 
-def latch(sheet, name, data, enable, enable_b):
-    """Static latch, transparent while enable is high. Its output is the inverse of data."""
+def latch(sheet, name, data, enable, enable_b, load, output=None, size=LATCH_INV):
+    """Jam latch, transparent while enable is high. Its output is the inverse of data."""
     store = f"{name}_store"
-    output = f"{name}"
-    feedback = f"{name}_hold"
-    sheet.place("latch input gate, minimum devices",
-                [("n", store, enable, data, 0.42, 0.15), ("p", store, enable_b, data, 0.42, 0.15)])
-    inv(sheet, "latch inverter, minimum devices", store, output, LOGIC_INV)
-    inv(sheet, "latch keeper, long L so the input gate wins", output, feedback, (0.42, 0.42), 0.5)
-    sheet.place("latch hold gate, minimum devices",
-                [("n", store, enable_b, feedback, 0.42, 0.15),
-                 ("p", store, enable, feedback, 0.42, 0.15)])
+    output = output or name
+    sheet.place(f"latch input gate, {fmt(TRANSFER[0])} um so that it overrides the keeper at once",
+                [("n", store, enable, data, TRANSFER[0], 0.15),
+                 ("p", store, enable_b, data, TRANSFER[1], 0.15)])
+    inv(sheet, f"latch inverter, {widths(size)} for {load}", store, output, size)
+    inv(sheet, f"latch keeper, L = {fmt(KEEPER_LENGTH)} um so that the input gate overrides it",
+        output, store, KEEPER, KEEPER_LENGTH)
     return output
 
 
@@ -146,14 +155,14 @@ def chain(sheet, note, start, name, stages, length):
     node = start
     for index in range(stages):
         out = f"{name}{index + 1}"
-        inv(sheet, note, node, out, DELAY_WIDTH, length)
+        inv(sheet, note, node, out, LOGIC_INV, length)
         node = out
     return node
 
 
 def driver(sheet, node, out):
-    inv(sheet, f"output driver, {fmt(DRIVER[0])} / {fmt(DRIVER[1])} um for 0.3 ns edges "
-        f"into about 200 fF", node, out, DRIVER)
+    inv(sheet, f"output driver, {widths(DRIVER)} for 0.3 ns edges into about 300 fF", node, out,
+        DRIVER)
 
 
 def build():
@@ -163,31 +172,29 @@ def build():
                            f"{{name=p{index + 1} lab={port}}}")
 
     sheet.new_row("CLOCK INPUT AND PHASE CORE")
-    inv(sheet, "clock input, small load on the 50 ohm source", "clk", "clk_b", RAIL_INV)
-    inv(sheet, "clock buffer, small", "clk_b", "clk_buf", RAIL_INV)
-    for phase, clock, other in (("1", "clk_b", "ph2"), ("2", "clk_buf", "ph1")):
+    inv(sheet, "clock input, small load on the 50 ohm source", "clk", "clk_b", CLOCK_INV)
+    for phase, clock, other in (("1", "clk_b", "ph2"), ("2", "clk", "ph1")):
         request = f"req{phase}"
         nor2(sheet, f"phase {phase} request, waits for the other late phase to fall",
-             clock, other, request, LOGIC_NOR)
+             other, clock, request, REQUEST_NOR)
         if phase == "2":
             inv(sheet, "request inverse for the g latches, minimum", request, f"{request}_b",
                 LOGIC_INV)
         delayed = chain(sheet, f"gap delay, L = {fmt(GAP_LENGTH)} um sets the non-overlap",
                         request, f"req{phase}_delay", GAP_STAGES, GAP_LENGTH)
         active = f"act{phase}_b"
-        nand2(sheet, "phase start after the gap, end at once", request, delayed, active,
-              LOGIC_NAND)
-        late = chain(sheet, f"lead delay, L = {fmt(LEAD_LENGTH)} um sets how far the early "
-                     f"phase leads", active, f"act{phase}_delay", LEAD_STAGES, LEAD_LENGTH)
-        latches = f" and the l{phase} latches"
-        inv(sheet, f"early rail, drives four output gates, its inverse{latches}",
-            active, f"ph{phase}e", RAIL_INV)
-        nand2(sheet, "late rail, drives three output gates, a request gate, its inverse",
-              active, late, f"ph{phase}", RAIL_NAND)
-        inv(sheet, f"early rail inverse, drives four output gates{latches}",
-            f"ph{phase}e", f"ph{phase}e_b", RAIL_INV)
-        inv(sheet, "late rail inverse, drives three output gates, two phase-line paths",
-            f"ph{phase}", f"ph{phase}_b", RAIL_INV)
+        nand2(sheet, f"phase start after the gap and end at once, {widths(ACTIVE_NAND)} for "
+              f"both rail gates", delayed, request, active, ACTIVE_NAND)
+        early = f"ph{phase}e"
+        inv(sheet, f"early rail, {widths(EARLY_RAIL)} for four output gates and the latches",
+            active, early, EARLY_RAIL)
+        late = f"act{phase}_delay"
+        inv(sheet, f"lead delay, L = {fmt(LEAD_LENGTH)} um sets how far the early phase leads",
+            early, late, LOGIC_INV, LEAD_LENGTH)
+        nand2(sheet, f"late rail, {widths(LATE_RAIL)} for three output gates, a driver and a "
+              f"request gate", late, active, f"ph{phase}", LATE_RAIL)
+        inv(sheet, f"early rail inverse, {widths(RAIL_INVERSE)} for the l{phase} latches", early,
+            f"{early}_b", RAIL_INVERSE)
 
     sheet.new_row("MODE RETIMING")
     sheet.text("Latch l1 is open through phase 1 and closes as ph1e falls, just after the "
@@ -195,53 +202,42 @@ def build():
                "ignore it until phase 1 ends. Latch l2 copies l1 in phase 2 and feeds the "
                "phase-1 AND and phase-2 OR gates, which ignore it until phase 2 ends. No "
                "output moves except on a phase edge, and a mode change first shows in the gap "
-               "before phase 2. Latch g passes rst and tsel in that same gap. A mode input "
-               "must not move from the falling clock edge at the pin to 0.6 ns after it, "
-               "because a change there can reach the ph1e OR gates after ph1e falls.",
-               -40, sheet.row * 260 - 150, columns=100)
+               "before phase 2. Latch g passes rst and tsel in that same gap. The OR gates "
+               "take the rail itself, so that they are held before a latch that feeds them "
+               "opens.", -40, sheet.row * 260 - 150, columns=100)
     sheet.row += 1
     for mode in ("sig", "loop"):
-        in_phase1 = latch(sheet, f"en_{mode}_l1", f"en_{mode}", "ph1e", "ph1e_b")
-        in_phase2 = latch(sheet, f"en_{mode}_l2", in_phase1, "ph2e", "ph2e_b")
-        inv(sheet, "mode buffer, up to four gate loads", in_phase1, f"{mode}_en_l1", LOGIC_INV)
-        inv(sheet, "mode buffer, up to four gate loads", f"{mode}_en_l1", f"{mode}_park_l1",
-            LOGIC_INV)
-        inv(sheet, "mode buffer, up to four gate loads", in_phase2, f"{mode}_park_l2", LOGIC_INV)
-        inv(sheet, "mode buffer, up to four gate loads", f"{mode}_park_l2", f"{mode}_en_l2",
-            LOGIC_INV)
+        park_l1 = latch(sheet, f"en_{mode}_l1", f"en_{mode}", "ph1e", "ph1e_b",
+                        "two output gates and a buffer", f"{mode}_park_l1")
+        en_l2 = latch(sheet, f"en_{mode}_l2", park_l1, "ph2e", "ph2e_b",
+                      "up to two output gates and a buffer", f"{mode}_en_l2")
+        inv(sheet, f"mode buffer, {widths(MODE_BUFFER)} for two output gates", park_l1,
+            f"{mode}_en_l1", MODE_BUFFER)
+        inv(sheet, f"mode buffer, {widths(MODE_BUFFER)} for up to two output gates", en_l2,
+            f"{mode}_park_l2", MODE_BUFFER)
     for mode in ("rst", "tsel"):
-        captured = latch(sheet, f"{mode}_l1", mode, "ph1e", "ph1e_b")
-        applied = latch(sheet, f"{mode}_g", captured, "req2", "req2_b")
-        inv(sheet, "pre-driver, drives one output driver", applied, f"{mode}_g_b", NAND_PRE)
-        driver(sheet, f"{mode}_g_b", f"{mode}_q")
+        captured = latch(sheet, f"{mode}_l1", mode, "ph1e", "ph1e_b", "one latch input",
+                         size=LOGIC_INV)
+        applied = latch(sheet, f"{mode}_g", captured, "req2", "req2_b", "one output driver")
         driver(sheet, applied, f"{mode}_q_b")
+        driver(sheet, f"{mode}_q_b", f"{mode}_q")
 
     sheet.new_row("PHASE OUTPUTS")
     for phase in ("1", "2"):
-        driver(sheet, f"ph{phase}_b", f"p{phase}")
-        inv(sheet, "pre-driver, matches the gated outputs' delay", f"ph{phase}_b",
-            f"ph{phase}_again", NAND_PRE)
-        driver(sheet, f"ph{phase}_again", f"p{phase}_b")
+        driver(sheet, f"ph{phase}", f"p{phase}_b")
+        driver(sheet, f"p{phase}_b", f"p{phase}")
 
     sheet.new_row("GATED OUTPUTS")
     for mode, name, rail, kind in OUTPUTS:
         out = f"{mode}_{name}"
         group = "l1" if (rail.startswith("ph1") == (kind == "or")) else "l2"
-        enable = f"{mode}_en_{group}"
-        park = f"{mode}_park_{group}"
         if kind == "or":
-            nor2(sheet, "small NOR, drives one output driver", rail, park, f"{out}_pre", NOR_PRE)
-            driver(sheet, f"{out}_pre", out)
-            nand2(sheet, "small NAND, drives one output driver", f"{rail}_b", enable,
-                  f"{out}_b_pre", NAND_PRE)
-            driver(sheet, f"{out}_b_pre", f"{out}_b")
+            nor2(sheet, f"output NOR, {widths(GATE_NOR)}, as strong as a driver", rail,
+                 f"{mode}_park_{group}", f"{out}_b", GATE_NOR)
         else:
-            nand2(sheet, "small NAND, drives one output driver", rail, enable, f"{out}_pre",
-                  NAND_PRE)
-            driver(sheet, f"{out}_pre", out)
-            nor2(sheet, "small NOR, drives one output driver", f"{rail}_b", park, f"{out}_b_pre",
-                 NOR_PRE)
-            driver(sheet, f"{out}_b_pre", f"{out}_b")
+            nand2(sheet, f"output NAND, {widths(GATE_NAND)}, as strong as a driver", rail,
+                  f"{mode}_en_{group}", f"{out}_b", GATE_NAND)
+        driver(sheet, f"{out}_b", out)
 
     header = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
     note = ("T {Generated by clkgen_gen.py. Edit the script, not this file.} "
