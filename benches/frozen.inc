@@ -37,10 +37,11 @@ xclk clk en_sig en_loop rst tsel p1 p1_b p2 p2_b
 * LATCH KEEPERS
 * The retiming latches keep either state in a static operating point, and the gmin stepping
 * that this fixture needs in every state erases nodesets. Each storage node is therefore tied
-* to the rail that the state needs (l1 stores the mode input, l2 and g its inverse). rkeep
-* outdrives the latch's own hold path, so the wrong state is no DC solution; at ff_cold it
-* stops being one below 10 to 15 kOhm. In the right state the node sits on that rail, and
-* the measurement fails a keeper that carries more than 100 nA.
+* to the rail that the state needs (l1 and l2 store the mode input, g its inverse). rkeep
+* outdrives the latch's long-L keeper, so the wrong state is no DC solution. At ff_cold a
+* storage node pulled to the other rail through 35 kOhm or less flips its latch, and one
+* pulled through 40 kOhm does not. In the right state the node sits on that rail, and the
+* measurement fails a keeper that carries more than 100 nA.
 .param rkeep=5k ropen=1e15
 .func keeper(level) {level > 0.5 ? rkeep : ropen}
 rkeep_en_sig_l1_h xclk.en_sig_l1_store vdd {keeper(st_en_sig)} noisy=0
@@ -51,10 +52,10 @@ rkeep_rst_l1_h xclk.rst_l1_store vdd {keeper(st_rst)} noisy=0
 rkeep_rst_l1_l xclk.rst_l1_store 0 {keeper(1 - st_rst)} noisy=0
 rkeep_tsel_l1_h xclk.tsel_l1_store vdd {keeper(st_tsel)} noisy=0
 rkeep_tsel_l1_l xclk.tsel_l1_store 0 {keeper(1 - st_tsel)} noisy=0
-rkeep_en_sig_l2_h xclk.en_sig_l2_store vdd {keeper(1 - st_en_sig)} noisy=0
-rkeep_en_sig_l2_l xclk.en_sig_l2_store 0 {keeper(st_en_sig)} noisy=0
-rkeep_en_loop_l2_h xclk.en_loop_l2_store vdd {keeper(1 - st_en_loop)} noisy=0
-rkeep_en_loop_l2_l xclk.en_loop_l2_store 0 {keeper(st_en_loop)} noisy=0
+rkeep_en_sig_l2_h xclk.en_sig_l2_store vdd {keeper(st_en_sig)} noisy=0
+rkeep_en_sig_l2_l xclk.en_sig_l2_store 0 {keeper(1 - st_en_sig)} noisy=0
+rkeep_en_loop_l2_h xclk.en_loop_l2_store vdd {keeper(st_en_loop)} noisy=0
+rkeep_en_loop_l2_l xclk.en_loop_l2_store 0 {keeper(1 - st_en_loop)} noisy=0
 rkeep_rst_g_h xclk.rst_g_store vdd {keeper(1 - st_rst)} noisy=0
 rkeep_rst_g_l xclk.rst_g_store 0 {keeper(st_rst)} noisy=0
 rkeep_tsel_g_h xclk.tsel_g_store vdd {keeper(1 - st_tsel)} noisy=0

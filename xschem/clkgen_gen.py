@@ -32,22 +32,22 @@ OUTPUTS = [
 # SIZES (W in um as (NMOS, PMOS), L = 0.15 um unless given)
 DRIVER = (3.0, 7.0)
 GATE_NAND = (6.0, 7.0)
-GATE_NOR = (3.0, 14.0)
+GATE_NOR = (4.0, 14.0)
 CLOCK_INV = (1.0, 2.0)
-REQUEST_NOR = (0.6, 1.8)
-ACTIVE_NAND = (1.5, 1.5)
-EARLY_RAIL = (2.0, 4.5)
-LATE_RAIL = (3.0, 4.0)
-RAIL_INVERSE = (1.0, 2.0)
+REQUEST_NAND = (1.0, 1.0)
+EARLY_NOR = (1.5, 4.5)
+EARLY_INVERSE = (2.5, 5.5)
+LATE_NOR = (2.5, 10.0)
 LOGIC_INV = (0.42, 0.84)
+LEAD_INV = (1.0, 2.0)
 LATCH_INV = (1.5, 3.0)
 MODE_BUFFER = (1.0, 2.0)
 KEEPER = (0.42, 0.42)
 TRANSFER = (0.64, 0.64)
 KEEPER_LENGTH = 2.5
 GAP_STAGES = 2
-GAP_LENGTH = 1.7
-LEAD_LENGTH = 0.7
+GAP_LENGTH = 1.4
+LEAD_LENGTH = 1.3
 
 MOS_PROPS = ('ad="\'int((nf+1)/2) * W/nf * 0.29\'" pd="\'2*int((nf+1)/2) * (W/nf + 0.29)\'"\n'
              'as="\'int((nf+2)/2) * W/nf * 0.29\'" ps="\'2*int((nf+2)/2) * (W/nf + 0.29)\'"\n'
@@ -173,28 +173,27 @@ def build():
 
     sheet.new_row("CLOCK INPUT AND PHASE CORE")
     inv(sheet, "clock input, small load on the 50 ohm source", "clk", "clk_b", CLOCK_INV)
-    for phase, clock, other in (("1", "clk_b", "ph2"), ("2", "clk", "ph1")):
-        request = f"req{phase}"
-        nor2(sheet, f"phase {phase} request, waits for the other late phase to fall",
-             other, clock, request, REQUEST_NOR)
+    inv(sheet, "clock buffer, small", "clk_b", "clk_buf", CLOCK_INV)
+    for phase, clock, other in (("1", "clk_buf", "2"), ("2", "clk_b", "1")):
+        request = f"req{phase}_b"
+        nand2(sheet, f"phase {phase} request, waits for the other late phase to end",
+              f"ph{other}_b", clock, request, REQUEST_NAND)
         if phase == "2":
-            inv(sheet, "request inverse for the g latches, minimum", request, f"{request}_b",
-                LOGIC_INV)
+            inv(sheet, "request for the g latches, minimum", request, f"req{phase}", LOGIC_INV)
         delayed = chain(sheet, f"gap delay, L = {fmt(GAP_LENGTH)} um sets the non-overlap",
                         request, f"req{phase}_delay", GAP_STAGES, GAP_LENGTH)
-        active = f"act{phase}_b"
-        nand2(sheet, f"phase start after the gap and end at once, {widths(ACTIVE_NAND)} for "
-              f"both rail gates", delayed, request, active, ACTIVE_NAND)
         early = f"ph{phase}e"
-        inv(sheet, f"early rail, {widths(EARLY_RAIL)} for four output gates and the latches",
-            active, early, EARLY_RAIL)
-        late = f"act{phase}_delay"
+        nor2(sheet, f"early rail, starts after the gap and ends at once, {widths(EARLY_NOR)} "
+             f"for the latches and three gates", delayed, request, early, EARLY_NOR)
+        inv(sheet, f"early rail inverse, {widths(EARLY_INVERSE)} for four output gates and "
+            f"the latches", early, f"{early}_b", EARLY_INVERSE)
+        lead = f"ph{phase}_delay"
         inv(sheet, f"lead delay, L = {fmt(LEAD_LENGTH)} um sets how far the early phase leads",
-            early, late, LOGIC_INV, LEAD_LENGTH)
-        nand2(sheet, f"late rail, {widths(LATE_RAIL)} for three output gates, a driver and a "
-              f"request gate", late, active, f"ph{phase}", LATE_RAIL)
-        inv(sheet, f"early rail inverse, {widths(RAIL_INVERSE)} for the l{phase} latches", early,
-            f"{early}_b", RAIL_INVERSE)
+            early, f"{lead}1", LOGIC_INV, LEAD_LENGTH)
+        inv(sheet, f"lead delay, {widths(LEAD_INV)} for the late rail gate", f"{lead}1",
+            f"{lead}2", LEAD_INV)
+        nor2(sheet, f"late rail inverse, {widths(LATE_NOR)} for three output gates, a driver "
+             f"and a request gate", early, f"{lead}2", f"ph{phase}_b", LATE_NOR)
 
     sheet.new_row("MODE RETIMING")
     sheet.text("Latch l1 is open through phase 1 and closes as ph1e falls, just after the "
@@ -202,19 +201,19 @@ def build():
                "ignore it until phase 1 ends. Latch l2 copies l1 in phase 2 and feeds the "
                "phase-1 AND and phase-2 OR gates, which ignore it until phase 2 ends. No "
                "output moves except on a phase edge, and a mode change first shows in the gap "
-               "before phase 2. Latch g passes rst and tsel in that same gap. The OR gates "
-               "take the rail itself, so that they are held before a latch that feeds them "
-               "opens.", -40, sheet.row * 260 - 150, columns=100)
+               "before phase 2. Latch g passes rst and tsel in that same gap. Each OR gate "
+               "takes its enable two stages after the latch, because its rail inverse falls "
+               "one stage after the latch opens.", -40, sheet.row * 260 - 150, columns=100)
     sheet.row += 1
     for mode in ("sig", "loop"):
         park_l1 = latch(sheet, f"en_{mode}_l1", f"en_{mode}", "ph1e", "ph1e_b",
                         "two output gates and a buffer", f"{mode}_park_l1")
-        en_l2 = latch(sheet, f"en_{mode}_l2", park_l1, "ph2e", "ph2e_b",
-                      "up to two output gates and a buffer", f"{mode}_en_l2")
-        inv(sheet, f"mode buffer, {widths(MODE_BUFFER)} for two output gates", park_l1,
-            f"{mode}_en_l1", MODE_BUFFER)
-        inv(sheet, f"mode buffer, {widths(MODE_BUFFER)} for up to two output gates", en_l2,
-            f"{mode}_park_l2", MODE_BUFFER)
+        inv(sheet, f"mode buffer, {widths(MODE_BUFFER)} for two output gates and a latch",
+            park_l1, f"{mode}_en_l1", MODE_BUFFER)
+        park_l2 = latch(sheet, f"en_{mode}_l2", f"{mode}_en_l1", "ph2e", "ph2e_b",
+                        "up to two output gates and a buffer", f"{mode}_park_l2")
+        inv(sheet, f"mode buffer, {widths(MODE_BUFFER)} for up to two output gates", park_l2,
+            f"{mode}_en_l2", MODE_BUFFER)
     for mode in ("rst", "tsel"):
         captured = latch(sheet, f"{mode}_l1", mode, "ph1e", "ph1e_b", "one latch input",
                          size=LOGIC_INV)
@@ -223,21 +222,25 @@ def build():
         driver(sheet, f"{mode}_q_b", f"{mode}_q")
 
     sheet.new_row("PHASE OUTPUTS")
+    sheet.text("Each line comes straight from its gate and its complement from one inverter, "
+               "so the NMOS of every transmission gate switches first. The other order moved "
+               "the tone's THD by about 10 dB.", -40, sheet.row * 260 - 150, columns=100)
+    sheet.row += 1
     for phase in ("1", "2"):
-        driver(sheet, f"ph{phase}", f"p{phase}_b")
-        driver(sheet, f"p{phase}_b", f"p{phase}")
+        driver(sheet, f"ph{phase}_b", f"p{phase}")
+        driver(sheet, f"p{phase}", f"p{phase}_b")
 
     sheet.new_row("GATED OUTPUTS")
     for mode, name, rail, kind in OUTPUTS:
         out = f"{mode}_{name}"
         group = "l1" if (rail.startswith("ph1") == (kind == "or")) else "l2"
         if kind == "or":
-            nor2(sheet, f"output NOR, {widths(GATE_NOR)}, as strong as a driver", rail,
-                 f"{mode}_park_{group}", f"{out}_b", GATE_NOR)
+            nand2(sheet, f"output NAND, {widths(GATE_NAND)}, as strong as a driver",
+                  f"{rail}_b", f"{mode}_en_{group}", out, GATE_NAND)
         else:
-            nand2(sheet, f"output NAND, {widths(GATE_NAND)}, as strong as a driver", rail,
-                  f"{mode}_en_{group}", f"{out}_b", GATE_NAND)
-        driver(sheet, f"{out}_b", out)
+            nor2(sheet, f"output NOR, {widths(GATE_NOR)}, as strong as a driver", f"{rail}_b",
+                 f"{mode}_park_{group}", out, GATE_NOR)
+        driver(sheet, out, f"{out}_b")
 
     header = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
     note = ("T {Generated by clkgen_gen.py. Edit the script, not this file.} "
