@@ -155,3 +155,35 @@ before. The model bench runs a 5.85 us block transient and an 8.25 us record sid
 reruns it at the four corners. In the clean-clone CI run of e119f8b, which shared the
 cores with other simulations for about its first 45 minutes, the ratio runs took about
 12 CPU minutes and the start-up runs about 15.
+
+Phase generator
+---------------
+
+The phase generator was cut from 338 to 206 transistors. Each gated pair is now one
+driver-sized NAND or NOR and one output inverter, the retiming latches are jam latches,
+and the gap delay has two long-L stages instead of four. A 3 us scratch copy of the tone
+deck at tt (``tran 1n 3u`` with ``rusage all``, no record, first integrator extracted) was
+run with the old and the new generator netlists side by side, one core each
+(``build/clkgen/cost/``, not kept):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Generator
+     - Transistors
+     - Circuit equations
+     - Time points
+     - Analysis time for 3 us
+   * - old
+     - 338
+     - 2,689
+     - 6,681
+     - 28.8 s, 29.7 s
+   * - new
+     - 206
+     - 1,963
+     - 6,634
+     - 18.9 s, 19.1 s
+
+Each pair was run twice. The time points stay the same, since the phase edges still set
+the step, and the cost of each point falls by about a third.

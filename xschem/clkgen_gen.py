@@ -184,7 +184,8 @@ def build():
                         request, f"req{phase}_delay", GAP_STAGES, GAP_LENGTH)
         early = f"ph{phase}e"
         nor2(sheet, f"early rail, starts after the gap and ends at once, {widths(EARLY_NOR)} "
-             f"for the latches and three gates", delayed, request, early, EARLY_NOR)
+             f"for the latches, its inverse and the lead delay", delayed, request, early,
+             EARLY_NOR)
         inv(sheet, f"early rail inverse, {widths(EARLY_INVERSE)} for four output gates and "
             f"the latches", early, f"{early}_b", EARLY_INVERSE)
         lead = f"ph{phase}_delay"
@@ -222,9 +223,11 @@ def build():
         driver(sheet, f"{mode}_q_b", f"{mode}_q")
 
     sheet.new_row("PHASE OUTPUTS")
-    sheet.text("Each line comes straight from its gate and its complement from one inverter, "
-               "so the NMOS of every transmission gate switches first. The other order moved "
-               "the tone's THD by about 10 dB.", -40, sheet.row * 260 - 150, columns=100)
+    sheet.text("Each phase and gated line comes straight from its gate and its complement "
+               "from one inverter, so the NMOS of each of their transmission gates switches "
+               "first. The other order moved the tone's THD by about 10 dB. rst_q and tsel_q "
+               "keep the complement first, as before.", -40, sheet.row * 260 - 150,
+               columns=100)
     sheet.row += 1
     for phase in ("1", "2"):
         driver(sheet, f"ph{phase}_b", f"p{phase}")
@@ -238,8 +241,8 @@ def build():
             nand2(sheet, f"output NAND, {widths(GATE_NAND)}, as strong as a driver",
                   f"{rail}_b", f"{mode}_en_{group}", out, GATE_NAND)
         else:
-            nor2(sheet, f"output NOR, {widths(GATE_NOR)}, as strong as a driver", f"{rail}_b",
-                 f"{mode}_park_{group}", out, GATE_NOR)
+            nor2(sheet, f"output NOR, {widths(GATE_NOR)}, as strong as a driver and as quick "
+                 f"to fall as the NANDs", f"{rail}_b", f"{mode}_park_{group}", out, GATE_NOR)
         driver(sheet, out, f"{out}_b")
 
     header = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]

@@ -18,7 +18,7 @@ rclock clk_source clk 50
 * gives at 10 MHz, and en_loop also moves once in phase 2. From 700 ns on, each change sits
 * on an edge of the capture window around the falling clock edge at 755, 855 or 955 ns.
 .param capture_setup=0
-.param capture_hold=0.6n
+.param capture_hold=0.4n
 ven_sig en_sig_source 0 pwl(0 {vdd} 215n {vdd} 215.3n 0 505n 0 505.3n {vdd}
 + {755n - capture_setup} {vdd} {755.3n - capture_setup} 0
 + {855n + capture_hold} 0 {855.3n + capture_hold} {vdd})

@@ -18,3 +18,8 @@ solution below 10 to 30 kOhm. In the right state the keepers carry leakage only,
 8.2 nA at ff_hot, and the measurement fails a state whose keepers carry more than 100 nA
 or whose gates are off their rails. With 1 MOhm keepers the phase 2 state still came out
 wrong at ff_cold, and the gate check failed the row.
+
+The jam latches of the 206-transistor phase generator keep the same storage node names.
+At ff_cold a storage node pulled to the other rail through 35 kOhm or less flips its
+latch, and one pulled through 40 kOhm does not, so 5 kOhm still holds every state. Latch
+l2 now stores the mode input itself, and its keepers follow.
