@@ -178,12 +178,12 @@ run with the old and the new generator netlists side by side, one core each
      - 338
      - 2,689
      - 6,681
-     - 28.8 s, 29.7 s
+     - 30.5 s, 31.5 s
    * - new
      - 206
      - 1,963
-     - 6,634
-     - 18.9 s, 19.1 s
+     - 6,589
+     - 20.3 s, 19.9 s
 
-Each pair was run twice. The time points stay the same, since the phase edges still set
-the step, and the cost of each point falls by about a third.
+Each pair was run twice. The time points stay within 1.4 %, since the phase edges still
+set the step, and the cost of each point falls by about a third.
