@@ -232,8 +232,8 @@ def build():
     sheet.text("Each phase and gated line comes straight from its gate and its complement "
                "from one inverter, so the NMOS of each of their transmission gates switches "
                "first. The other order moved the tone's THD by about 10 dB. rst_q and tsel_q "
-               "keep the complement first, as before.", -40, sheet.row * 260 - 150,
-               columns=100)
+               "come from a driver and an inverter with the complement first.", -40,
+               sheet.row * 260 - 150, columns=100)
     sheet.row += 1
     for phase in ("1", "2"):
         driver(sheet, f"ph{phase}_b", f"p{phase}")

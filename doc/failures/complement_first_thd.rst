@@ -15,7 +15,7 @@ one with an extra inverter that put the true line first by 50 to 90 ps gave -97.
 Fix. Each true line comes straight from its gate and its complement from one inverter.
 The OR outputs are a NAND of the rail inverse and the captured enable, the AND outputs a
 NOR of the rail inverse and the captured park level, and p1 and p2 are driven from the
-late rail inverse in the same way, and the complement inverters are 4.5 / 10.5 um, so
-that the NMOS leads by 0.1 to 0.2 ns. The tone at tt then gave -98.1 dB, 0.540 % and
-2.711 mW. At ss_cold, scratch copies of the tone deck gave -81.2 dB with this generator
-and -82.6 dB with the old one.
+late rail inverse in the same way. The complement inverters are 4.5 / 10.5 um, so the
+NMOS leads by 0.07 to 0.16 ns at tt and ff_cold. The tone at tt then gave -98.1 dB,
+0.540 % and 2.711 mW. At ss_cold, scratch copies of the tone deck gave -81.2 dB with
+this generator and -82.6 dB with the old one.
