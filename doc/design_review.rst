@@ -6,7 +6,8 @@ specification and the plan. They worked concrete cases by hand and with short
 numeric models, and ran no circuit simulation. A second reading of the plan
 against the specification added S1 to S4, a review of the first whole filter
 added V1 to V3, a review of the layout plan added W1 to W4, and a review of the
-plan for the sequencer, the top and the model added X1 to X6. Each row gives
+plan for the sequencer, the top and the model added X1 to X6, and a review of the
+drawn first integrator, the sequencer, the top and the model as built added Y1 to Y13. Each row gives
 the failing case, how much it matters, what was changed, and the test or run that covers it now. Where
 the covering part is not built yet, the row names that part and the pending
 list carries it.
@@ -163,7 +164,7 @@ list carries it.
      - serious
      - A start-up bench on the top with the kit-cell sequencer and tmode left
        open, followed by a short tone compared with H(z).
-     - ``benches/startup.sp`` on ``spice/kelbiq.spice`` with the row
+     - ``benches/startup_top.sp`` on ``spice/kelbiq.spice`` with the row
        startup_function. Trial copies outside CI without the pull-down and
        with en_loop held low read 101 % and 149 % at tt.
    * - S4
@@ -324,6 +325,116 @@ list carries it.
      - ``rtl/sequencer_tb.sv`` deposits codes 5 to 7 into the RTL; a
        gate-level run of the routed netlist was made once outside CI without
        the unused-code cases
+
+   * - Y1
+     - OpenSTA gives an unclocked register an infinite slack (1e39) and only
+       a warning, so a clock created on a port that does not exist passed
+       flow_setup and flow_hold.
+     - serious
+     - ``flow/corners.tcl`` counts register data, set and reset pins without
+       a finite setup or recovery slack (constant pins skipped) and writes
+       the clock period that STA read. ``flow/run.sh`` fails on any
+       unconstrained endpoint and on a slack longer than the period.
+     - the planted fault ``tests/faults/clock_port_renamed.patch`` against
+       flow_setup; a patched copy failed with 25 unconstrained endpoints,
+       and the unpatched flow reads 0 (``bash flow/run.sh``)
+   * - Y2
+     - The reset switch was a full tg_sig (2.9 fF of strips across D) and
+       summing-node stripes ran under the v1 track (2.1 fF), so the drawn
+       G/D read -0.40 % (p) and -0.46 % (n) low.
+     - moderate
+     - The reset switch is a lone lvt NMOS of W 1 um, and v1 reaches the
+       reset and test switches over the device side of the right bank.
+     - ratio_int1 at tt, drawn -0.252 % against -0.112 % on the schematic
+       (``signoff sim`` runs, ``--samples 0``), a difference of 0.140 %;
+       the CI run for every corner
+   * - Y3
+     - The riser order broke the mirror: sump to v1n 23.2 fF against sumn
+       to v1p 22.3 fF.
+     - minor
+     - The v1 risers moved 3 um left with a vss riser between them and the
+       summing risers.
+     - the coupling table in the README's Layout section, 22.21 and 22.22 fF
+       from ``signoff extract``
+   * - Y4
+     - Each inner top-plate track lay over the other half's bottom track.
+     - minor
+     - The inner and outer metal2 heights of the bottom-plate tracks swapped
+       together with their via2.
+     - the same table (G wiring 34.61 fF in both halves)
+   * - Y5
+     - The join from each OTA output to v1 was neither drawn nor estimated.
+     - minor
+     - Not drawn, because the loop bench opens that join to measure ota_pm.
+       The core carries 18 fF on each of v1p and v1n, the capacitance Magic
+       extracted for a trial 120 um route drawn over the cell.
+     - LVS of int1 in ``signoff/int1.toml``; the wire estimate in
+       ``spice/kelbiq_core.spice``
+   * - Y6
+     - The sequencer clears its mode lines asynchronously when tmode falls,
+       and a fall in the 0.6 ns after a falling clk edge can leave a runt on
+       a switch line.
+     - minor
+     - The clear stays asynchronous, because only that returns the part to
+       normal mode with the clock stopped at either level. The test
+       procedure in the datasheet stops clk before tmode falls.
+     - ``rtl/sequencer_tb.sv``: in every cycle of the sequence, with clk
+       stopped high and stopped low and tmode falling at each quarter period
+       of the stop, the lines must be in normal mode at once and stay there
+       when clk restarts; any other mode-line change must follow a rising
+       clk edge within 1 ns (logic_bench)
+   * - Y7
+     - A swapped or lost gain in the fit's hand-off to the model moved
+       neither model_agree nor thd_model.
+     - minor
+     - A known-answer test with 50 dB on the first integrator and 70 dB on
+       the second, then swapped, through the fit, the parameter file and the
+       model in Icarus, checking each stage's gain and leak.
+     - ``tests/test_model_handoff.py``
+   * - Y8
+     - The datasheet and README disagreed in places, and the procedure's
+       step 4 was one edge short of tdone.
+     - minor
+     - One figure a row in both, each naming its run; step 4 gives the extra
+       edge.
+     - reading
+   * - Y9
+     - The speed notes blamed the sequencer alone. The phase edges set the
+       time points, and the generator with its loads is nearly all of the
+       cost of each point.
+     - moderate
+     - KLU in every transient deck (not in .noise), a phase generator of 206
+       transistors instead of 338, the start-up row and its offset samples on
+       the core, and j_uncrossed aimed at function_tt.
+     - ``doc/simulation_speed.rst``; ``.ci/run`` prints the CPU minutes of
+       each bench
+   * - Y10
+     - The early phases led by 0.445 ns at ff_cold, under the 0.5 ns the
+       plan asks.
+     - minor
+     - The leaner phase generator ends its lead delay in a NOR after two
+       stages. The lead is 0.53 to 0.60 ns at ff_cold and 0.94 to 1.03 ns at
+       ss_cold, and phase 2 falls 1.19 to 1.98 ns after the edge. The pin
+       table in the README gives every corner.
+     - the generator's block bench at the locked corners and the crossings
+       (``make blocks``, one run outside CI)
+   * - Y11
+     - The crossings predated the top and the drawn cell.
+     - minor
+     - The top's start-up and the ratio bench ran at ff_cold and ff_hot_low,
+       and ss_cold is named as the slow and cold case.
+     - ``doc/crossings.rst``
+   * - Y12
+     - The loop fixture's DC common-mode path uses controlled sources.
+     - minor
+     - The fixture states why, and why the margins stand.
+     - ``benches/frozen.inc``
+   * - Y13
+     - The OTAs' 1.5 pF fixed loads hold the power at 2.7 mW.
+     - minor
+     - None yet. It changes the OTA cell that the drawn first integrator
+       holds, so it waits for the rest of the core to be drawn.
+     - ota_pm and power rows
 
 One statement of the plan did not hold when the synthesis was written: it says that an
 unswitched branch does not invert, but an unswitched capacitor into a virtual ground

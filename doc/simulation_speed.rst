@@ -2,9 +2,12 @@ Simulation speed
 ================
 
 Almost all of CI's time goes to transient runs of the whole filter in ngspice, one
-thread each. The 338-transistor phase generator is most of the devices that ngspice
-evaluates at every time point, and its edges set the time step. All benches ask for a
-1 ns maximum step.
+thread each. The phase edges set the time points, and the phase generator with its
+switch loads is most of the cost of each point. The generator had 338 transistors until
+it was cut to 206 (Phase generator, below). The kit-cell sequencer adds 644 transistors in
+the benches that run the top. All benches ask for a 1 ns maximum step. The sections
+below keep the measurements in the order they were made, so the earlier ones describe the
+older netlists.
 
 Rate per simulated microsecond
 ------------------------------
@@ -187,3 +190,61 @@ run with the old and the new generator netlists side by side, one core each
 
 Each pair was run twice. The time points stay within 1.4 %, since the phase edges still
 set the step, and the cost of each point falls by about a third.
+
+Solver
+------
+
+Every transient deck sets ``.options klu``. The noise deck keeps ngspice's default sparse
+solver, because KLU breaks ``.noise``, and the loop deck keeps it too, since its AC runs
+cost little. Each bench was run once at tt on its whole record with each solver, side by
+side (``signoff sim``, ``--samples 0``, folders ``build/speed/klu_BENCH`` and
+``build/speed/default_BENCH``, not kept). Both ran the design of commit 7b1ae22 (the old
+phase generator and the first integrator as first drawn, extracted), so the figures
+match that design's CI run. CPU is user time of the whole ``signoff sim``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Default solver
+     - KLU
+     - CPU, default / KLU
+   * - tone
+     - 0.5331 %, -90.53 dB, 2.7015 mW
+     - 0.5321 %, -92.62 dB, 2.7015 mW
+     - 235 / 174 s
+   * - sweep
+     - -0.0033 dB, 0.99382 MHz, 38.975 dB
+     - -0.0035 dB, 0.99393 MHz, 38.974 dB
+     - 325 / 251 s
+   * - ratio (top)
+     - -0.5418 %, +0.1245 %
+     - -0.5419 %, +0.1246 %
+     - 201 / 172 s
+   * - startup_top (top)
+     - 1.2041 us, 0.814 %, 0.021 mV, 2.7045 mW
+     - 1.2043 us, 0.806 %, 0.021 mV, 2.7045 mW
+     - 273 / 201 s
+   * - startup (core)
+     - 1.2043 us, 0.814 %, 0.018 mV, 2.7015 mW
+     - 1.2043 us, 0.811 %, 0.024 mV, 2.7014 mW
+     - 93 / 82 s
+   * - model
+     - +0.431 %, -97.1 dB
+     - +0.430 %, -97.9 dB
+     - 176 / 143 s
+
+Every figure agrees to the digits that the README prints except three that sit at the
+simulation's own floor: THD of the tone (2.1 dB apart at -90.5 dB), the model's THD (0.8 dB
+apart at -97 dB, because its OTA fit comes from the transistors), and f-3dB (0.011 %
+apart). To see where that floor lies, the tone and the sweep were rerun with the default
+solver and ``.options reltol=1e-4`` instead of the default 1e-3 (``build/speed/
+default_tone_tight`` and ``default_sweep_tight``, 506 and 757 s). The tone then read
+0.5339 % and -105.3 dB, and the sweep -0.0020 dB, 0.99371 MHz and 38.992 dB. Both solvers
+are therefore 13 to 15 dB pessimistic on THD and within 0.02 % of the tighter f-3dB, at the
+default tolerance, and the difference between them is smaller than their common error.
+The rows keep the default tolerance, which reads THD on the safe side.
+
+The start-up row and its offset samples run on the core with its mode nets tied, since
+the sequencer holds still in normal mode. The core and the top give the same start-up
+time to 0.1 ns, and the core costs about 0.4 times the top's start-up run.

@@ -224,17 +224,33 @@ the sequencer instead.
 | testp, testn | out | v1 in test mode, open in normal mode |
 | tlvl, tdone | out | the DC level the sequencer expects, and the end of the sequence |
 
-The rising clk edge ends phase 2. Timing at the pins, relative to that edge, from the
-phase generator's block bench (`benches/blocks/clkgen.sp`, schematic, at tt, at ss with
--40 C and 1.7 V, and at ff with 85 C and 1.9 V):
+The rising clk edge ends phase 2. Timing at the pins, relative to that edge:
 
 | event | window | what the benches use |
 |---|---|---|
-| phase 2 falls | 1.2 to 1.8 ns after the edge | |
+| phase 2 falls | 1.2 to 2.0 ns after the edge | |
 | input may change | from 4 ns to 10 ns after the edge, then held for the period | tone steps at 4 ns, sweep at 10 ns, with 1 ns edges through 500 ohm |
 | output valid | from 2 ns before the edge until the input changes | sampled 2 ns before the edge |
-| mode controls (inside the top) | captured at the falling clk edge and applied in the gap before phase 2; held from that edge until 0.6 ns after it | the sequencer changes them just after a rising edge |
-| tmode | a rise takes effect at the third rising clk edge (two retiming stages), a fall clears the sequencer at once | raised halfway through the low half of a 2.5 MHz test clock cycle |
+| mode controls (inside the top) | captured at the falling clk edge and applied in the gap before phase 2; held from that edge until 0.4 ns after it | the sequencer changes them just after a rising edge |
+| tmode | a rise takes effect at the third rising clk edge (two retiming stages), a fall clears the sequencer at once and must come with clk stopped | raised halfway through the low half of a 2.5 MHz test clock cycle |
+
+The windows cover every locked corner and crossing. They come from the phase generator's
+block bench (`benches/blocks/clkgen.sp` through `benches/blocks/blocks.toml`, schematic,
+one run outside CI, `build/clkgen/blocks_final`), with these figures at each corner
+(times in ns):
+
+| figure | tt | ss_cold | ss_hot | ff_hot | ff_cold | ff_hot_low |
+|---|---|---|---|---|---|---|
+| phase 2 falls after the rising edge | 1.52 | 1.98 | 1.93 | 1.26 | 1.19 | 1.53 |
+| early phase lead | 0.71 to 0.78 | 0.94 to 1.03 | 0.90 to 1.00 | 0.56 to 0.66 | 0.53 to 0.60 | 0.73 to 0.84 |
+| phase non-overlap | 2.07 | 2.55 | 2.72 | 1.75 | 1.52 | 2.15 |
+| slowest phase edge | 0.32 | 0.40 | 0.37 | 0.28 | 0.27 | 0.31 |
+| mode change still captured / ignored after the falling edge | 0.1 / 0.3 | 0.2 / 0.4 | 0.2 / 0.4 | 0.1 / 0.3 | 0.1 / 0.3 | 0.1 / 0.3 |
+
+ss_rc_low and ff_rc_high give the ss_hot and ff_hot figures, because the block bench has
+no kit resistors or capacitors. The capture figures come from a 0.1 ns scan of the mode
+inputs around the falling edge (`build/clkgen/window`) made just before the generator's
+complement drivers were last resized, which left the latch paths as they are.
 
 The input must be a held sample, as a sampling mixer or an upstream switched-capacitor
 stage delivers it. The I branch sees the input all the time, so a continuous-time input

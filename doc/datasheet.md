@@ -45,15 +45,16 @@ corner by 0.13 % and the gain at 100 kHz by 0.001 dB.
 
 ## Timing
 
-The rising clk edge ends phase 2. Times are relative to that edge, from the phase
-generator's block bench at tt, at ss with -40 C and 1.7 V, and at ff with 85 C and 1.9 V.
+The rising clk edge ends phase 2. Times are relative to that edge, from one run of the
+phase generator's block bench (schematic) at the four locked corners and the crossings
+ff_cold and ff_hot_low. The README gives the figures at each corner.
 
 | event | window |
 |---|---|
-| phase 2 falls | 1.2 to 1.8 ns after the edge |
+| phase 2 falls | 1.2 to 2.0 ns after the edge |
 | input may change | from 4 ns to 10 ns after the edge, then held for the whole period |
 | output valid | from 2 ns before the edge until the input changes |
-| tmode | asynchronous; a rise takes effect at the third rising clk edge, a fall at once |
+| tmode | a rise takes effect at the third rising clk edge; a fall clears test mode at once and must come with clk stopped |
 
 The input must be a held sample, as a sampling mixer or an upstream switched-capacitor
 stage delivers it. The I branch sees the input all the time, so a continuous-time input
