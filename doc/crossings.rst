@@ -69,6 +69,9 @@ integrator's estimated wire loads, before its layout key was set.
      - 1.36
      - 1.01
 
+The slow and cold case of the specification's ranges is the locked corner ss_cold (ss,
+1.7 V, -40 C, passives high), so it has no crossing of its own.
+
 Every block works at every crossing. The start-up figure at ff_cold (10.1 us in this run,
 5.10 us in a later 8.05 us run) was a measurement fault, not a slow loop; see below.
 
@@ -186,3 +189,47 @@ The loop bench then still set the switch states with DC phase lines.
 The least margin is the first OTA in its reset state in every sample. The first
 integrator's reading sits at -0.5 % in every sample with little spread, so it is a fixed
 error of the drawn array and its wiring, not mismatch. On the schematic it read -0.11 %.
+
+The top at the crossings
+------------------------
+
+The top's start-up with tmode open and the ratio bench, both with the kit-cell sequencer
+and the drawn first integrator extracted, ran once at the two fast crossings (``signoff sim
+benches/blocks/top.toml startup_top ratio``, run folders ``build/crossings_top_ff_cold``
+and ``build/crossings_top_ff_hot_low``). The design was that of commit c5d8f03, with the
+206-transistor phase generator and the first integrator as redrawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_cold
+     - ff_hot_low
+     - Row
+   * - start-up of both common modes (us)
+     - 1.306
+     - 1.304
+     - at most 5
+   * - tone after power-up against H(z)
+     - 0.361 %
+     - 0.420 %
+     - startup_function, at most 5 %
+   * - open tmode, highest level once the supply is up
+     - 6.5 mV
+     - 10.8 mV
+     -
+   * - supply power of the top over the tone
+     - 2.863 mW
+     - 2.581 mW
+     -
+   * - ratio_int1, G/D from the test-mode reading
+     - -0.270 %
+     - -0.304 %
+     - within 1 %
+   * - ratio_int2, J/B from the test-mode reading
+     - +0.209 %
+     - +0.094 %
+     - within 1 %
+
+Both cases meet every row with wide margins. ss_rc_low and ff_rc_high were not run on
+the top.

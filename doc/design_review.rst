@@ -30,9 +30,9 @@ list carries it.
        writes it beside the unit counts, and the integrators are wired from it.
      - ``tests/test_synth.py`` (charge-level simulation of the polarity table,
        and one failing case per flipped branch); the planted fault
-       ``tests/faults/j_uncrossed.patch`` against ratio_int2 (-199.7 % at tt
-       in a ``signoff sim`` run of the patched copy, with the extracted first
-       integrator)
+       ``tests/faults/j_uncrossed.patch`` against function_tt (59.6 % in
+       the fault check of the clean-clone CI run of c5d8f03; -199.7 % on
+       ratio_int2 when it was aimed there)
    * - R2
      - In the loop bench the frozen switches leave summing nodes and the CMFB
        control net on capacitors only, so gmin sets them and an output can sit
@@ -333,11 +333,13 @@ list carries it.
      - serious
      - ``flow/corners.tcl`` counts register data, set and reset pins without
        a finite setup or recovery slack (constant pins skipped) and writes
-       the clock period that STA read. ``flow/run.sh`` fails on any
-       unconstrained endpoint and on a slack longer than the period.
+       the clock period that STA read. ``flow/run.sh`` reports the slack as
+       minus one period where any endpoint is unconstrained or a slack is
+       longer than the period.
      - the planted fault ``tests/faults/clock_port_renamed.patch`` against
-       flow_setup; a patched copy failed with 25 unconstrained endpoints,
-       and the unpatched flow reads 0 (``bash flow/run.sh``)
+       flow_setup; a patched copy reported 25 unconstrained endpoints and
+       -100 ns of setup and hold slack, and the unpatched flow reads 0
+       endpoints, 4.92 ns and 0.155 ns (``bash flow/run.sh``)
    * - Y2
      - The reset switch was a full tg_sig (2.9 fF of strips across D) and
        summing-node stripes ran under the v1 track (2.1 fF), so the drawn

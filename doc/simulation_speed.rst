@@ -248,3 +248,67 @@ The rows keep the default tolerance, which reads THD on the safe side.
 The start-up row and its offset samples run on the core with its mode nets tied, since
 the sequencer holds still in normal mode. The core and the top give the same start-up
 time to 0.1 ns, and the core costs about 0.4 times the top's start-up run.
+
+Sign-off cost
+-------------
+
+With KLU, the 206-transistor generator, the redrawn first integrator, the start-up row on
+the core and j_uncrossed on function_tt, the clean-clone CI run of c5d8f03 took 831 s of
+wall time on 8 cores and 91 CPU minutes (user and system time of ``make check`` and its
+children). Of those, 88 minutes were ngspice analysis time, which ``.ci/run`` prints for
+each bench (``python3 -m kelbiq.cost``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU minutes
+   * - tone (4 corners, 8 mismatch samples)
+     - 12
+     - 24.6
+   * - sweep
+     - 4
+     - 13.4
+   * - ratio (top)
+     - 4
+     - 12.9
+   * - startup_top (top)
+     - 4
+     - 10.9
+   * - startup (core, 4 corners, 8 mismatch samples)
+     - 12
+     - 9.4
+   * - model (two transients a corner)
+     - 4
+     - 8.7
+   * - f_extra_unit fault, model bench
+     - 4
+     - 5.6
+   * - j_uncrossed fault, tone at tt
+     - 1
+     - 1.7
+   * - loop and noise, models configuration
+     - 8
+     - 0.3
+   * - loop, first integrator's configuration
+     - 4
+     - 0.5
+   * - sequencer_power
+     - 1
+     - 0.3
+
+The two runs of the top cost 2.7 to 3.2 CPU minutes each against about 0.8 for the core's
+start-up, so the kit-cell sequencer is now most of what a top run costs.
+
+Side by side on this machine, at tt, with all runs sharing the cores, the tone of commit
+7b1ae22 (default solver, old generator) took 237 s of CPU against 122 s for c5d8f03, and
+the start-up row's run took 360 s (the top, as then) against 51 s (the core). The same
+machine gave these figures for each run of 7b1ae22 at tt in the solver pairs above: tone
+235 s, sweep 325 s, start-up of the top 273 s, ratio 201 s and model 176 s. With its 12
+tone, 4 sweep, 12 start-up, 8 ratio (four of them for j_uncrossed) and 8 model runs, the
+old sign-off adds up to about 174 ngspice minutes here, about 178 with the rest of CI,
+against the 223 CPU minutes measured for it on another machine. The new sign-off is
+therefore about 51 % of the old one on the same machine, short of the 40 % aimed at, while
+its wall time (831 s) is within the 18 minutes aimed at. The miss is listed as
+``ci_time`` in ``signoff/pending``.

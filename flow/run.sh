@@ -60,16 +60,13 @@ echo "fast corner: setup slack $setup_fast ns, hold slack $hold_fast ns"
 
 # CONSTRAINED PATHS
 # OpenSTA gives an unclocked register an infinite slack and only a warning, so a clock on
-# the wrong port would pass on its numbers alone. The period is the one STA read from the
-# SDC, as corners.tcl writes it.
+# the wrong port would pass on its numbers alone. Where a register endpoint is unconstrained
+# or a slack is longer than the period, no path is timed there, and that slack is reported
+# as minus one period so the row fails on its figure. The period is the one STA read from
+# the SDC, as corners.tcl writes it.
 unconstrained=$(awk '$1 == "unconstrained" { print $2 }' "$reports/6_corners.rpt")
 if ! [[ $unconstrained =~ ^[0-9]+$ ]]; then
   echo "flow: no unconstrained endpoint count in 6_corners.rpt" >&2
-  exit 1
-fi
-if [ "$unconstrained" -gt 0 ]; then
-  echo "flow: $unconstrained register endpoints have no timing constraint (listed in" \
-    "build/flow/logs/sky130hd/sequencer/base/6_report.log)" >&2
   exit 1
 fi
 period=$(awk '$1 == "period" { print $3 }' "$reports/6_corners.rpt" | sort -g | head -1)
@@ -77,14 +74,28 @@ if ! [[ $period =~ ^[0-9]+(\.[0-9]+)?$ ]] || ! awk -v period="$period" 'BEGIN { 
   echo "flow: no clock period in 6_corners.rpt" >&2
   exit 1
 fi
+untimed_setup=0
+untimed_hold=0
+if [ "$unconstrained" -gt 0 ]; then
+  echo "flow: $unconstrained register endpoints have no timing constraint (listed in" \
+    "build/flow/logs/sky130hd/sequencer/base/6_report.log)" >&2
+  untimed_setup=1
+  untimed_hold=1
+fi
 for slack in "setup slow $setup_slow" "hold slow $hold_slow" "setup fast $setup_fast" "hold fast $hold_fast"; do
   read -r check corner value <<< "$slack"
   if awk -v value="$value" -v period="$period" 'BEGIN { exit !(value > period) }'; then
     echo "flow: the $check slack at the $corner corner, $value ns, is longer than the clock period of" \
       "$period ns, so no path there is timed" >&2
-    exit 1
+    declare "untimed_$check=1"
   fi
 done
+if [ "$untimed_setup" = 1 ]; then
+  setup=-$period
+fi
+if [ "$untimed_hold" = 1 ]; then
+  hold=-$period
+fi
 python3 -c 'import json, sys
 metrics = json.load(open(sys.argv[1]))
 count = metrics["finish__design__instance__count__stdcell"] - metrics["finish__design__instance__count__class:tap_cell"]

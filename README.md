@@ -47,85 +47,69 @@ datasheet is `doc/datasheet.md`.
 
 ## Results
 
-Three sources make the table. The schematic columns come from one `signoff run
-signoff/kelbiq.toml` made with every block as a schematic and the estimated wire loads of
-the first integrator still in `spice/int1.spice`, the last run before the drawn cell
-replaced those estimates, and before the sequencer and the top existed (its benches were
-then longer, and its ratio and start-up benches drove the core's mode lines directly; see
-`doc/simulation_speed.rst`). The extracted columns come from the clean-clone CI run of
-this design (`.ci/run`, one `signoff run signoff/kelbiq.toml`), with Magic's extraction of
-the drawn first integrator in the core (fingers joined, every capacitor kept) and the
-other blocks as schematics. In that run the ratio and start-up benches simulate the top,
-with the sequencer as the kit's cell transistors. The model rows come from the model
-bench of the same run, which fits the model to block simulations of the extracted core at
-each corner. The logic and flow rows come from the same run too. The typical column is tt
-(1.8 V, 27 C); the worst column is the worst of tt, ss_cold (1.7 V, -40 C), ss_hot
+Every figure in the table comes from one run, the clean-clone CI run of commit c5d8f03
+(`.ci/run`, one `signoff run signoff/kelbiq.toml`). The core holds Magic's extraction of
+the drawn first integrator (fingers joined, every capacitor kept) and the other blocks as
+schematics. The ratio bench and the start-up with tmode open simulate the top, with the
+sequencer as the kit's cell transistors. The model rows come from the model bench of the
+same run, which fits the model to block simulations of the extracted core at each corner,
+and the logic and flow rows from its logic and flow benches. The typical column is tt
+(1.8 V, 27 C). The worst column is the worst of tt, ss_cold (1.7 V, -40 C), ss_hot
 (1.7 V, 85 C) and ff_hot (1.9 V, 85 C), with resistors and capacitors high at ss and low
 at ff.
 
-| row | limit | schematic, tt | schematic, worst | extracted, tt | extracted, worst |
-|---|---|---|---|---|---|
-| function_tt, tone error against H(z) at 546.875 kHz | at most 5 % | 0.14 % | | 0.53 % | |
-| function, the same at every corner | at most 5 % | 0.14 % | 0.17 %, ss_hot | 0.53 % | 0.61 %, ff_hot |
-| gain_100k, passband gain at 100 kHz | within 0.3 dB of 0 dB | -0.006 dB | -0.008 dB, ss_cold | -0.003 dB | -0.005 dB, ss_hot |
-| f3db, -3 dB frequency | 0.97 to 1.03 MHz | 0.9976 MHz | 0.9971 MHz, ff_hot | 0.9938 MHz | 0.9929 MHz, ff_hot |
-| atten_4m, attenuation at 4 MHz | at least 34 dB | 39.13 dB | 39.13 dB, tt | 38.97 dB | 38.95 dB, ff_hot |
-| thd, 0.8 Vppd at 546.875 kHz | at most -60 dB | -93.6 dB | -84.0 dB, ss_cold | -90.5 dB | -83.1 dB, ss_cold |
-| thd_mismatch, 8 seeded samples at tt | at most -60 dB | | -90.1 dB, sample 8 | | -90.4 dB, sample 7 |
-| ota_pm, least over both OTAs, all four switch states | at least 60 deg | 77.5 deg | 74.8 deg, ff_hot | 74.5 deg | 72.6 deg, ff_hot |
-| ratio_int1, G/D from the test-mode reading | within 1 % | -0.11 % | -0.14 %, ss_hot | -0.54 % | -0.62 %, ff_hot |
-| ratio_int2, J/B from the test-mode reading | within 1 % | +0.13 % | +0.24 %, ff_hot | +0.12 % | +0.22 %, ff_hot |
-| power, supply power of the core | at most 7.2 mW | 2.72 mW | | 2.70 mW | |
-| startup, common modes settled after a 1 us ramp | at most 5 us | 1.16 us | 1.36 us, ss_cold | 1.20 us | 1.36 us, ss_cold |
-| startup_function (project row), tone at 937.5 kHz against H(z) after power-up with tmode open | at most 5 % | | | 0.81 % | 0.94 %, ff_hot |
-| sequencer_power (project row), sequencer and pull-down in normal mode at 10 MHz | at most 200 uW | | | 3.15 uW | |
-| noise (stretch), 10 kHz to 1 MHz, estimate from .noise | at most 250 uVrms | 206 uVrms | 244 uVrms, ff_hot | 197 uVrms | 233 uVrms, ff_hot |
-| offset (reported), output offset before trim | none | | -7.8 to +6.5 mV, mean plus or minus 3 sigma of 8 samples at tt | | -14.5 to +8.6 mV, mean plus or minus 3 sigma of 8 samples at tt |
-| model_agree, model f-3dB against the transistors' (model) | within 2 % | | | +0.43 % | +0.53 %, ff_hot |
-| thd_model, 4096 samples at 544.43 kHz (model) | at most -60 dB | | | -97.9 dB | -90.5 dB, ss_hot |
-| logic_bench, failed checks of the sequencer bench (Icarus, RTL) | 0 | | | 0 | |
-| logic_reset, unknown outputs after reset (Icarus, RTL) | 0 | | | 0 | |
-| flow_route, route violations and unrouted nets | 0 | | | 0 | |
-| flow_setup, worst setup slack, slow and fast, 5 % derate | at least 0 ns | | | 4.92 ns | |
-| flow_hold, worst hold slack, slow and fast, 5 % derate | at least 0 ns | | | 0.155 ns | |
+| row | limit | tt | worst | source |
+|---|---|---|---|---|
+| function_tt, tone error against H(z) at 546.875 kHz | at most 5 % | 0.24 % | | extracted |
+| function, the same at every corner | at most 5 % | 0.24 % | 0.25 %, ss_hot | extracted |
+| gain_100k, passband gain at 100 kHz | within 0.3 dB of 0 dB | -0.008 dB | -0.011 dB, ss_cold | extracted |
+| f3db, -3 dB frequency | 0.97 to 1.03 MHz | 0.9968 MHz | 0.9967 MHz, ss_hot | extracted |
+| atten_4m, attenuation at 4 MHz | at least 34 dB | 39.09 dB | 39.09 dB, tt | extracted |
+| thd, 0.8 Vppd at 546.875 kHz | at most -60 dB | -97.2 dB | -80.6 dB, ss_cold | extracted |
+| thd_mismatch, 8 seeded samples at tt | at most -60 dB | | -92.4 dB, sample 7 | extracted |
+| ota_pm, least over both OTAs, all four switch states | at least 60 deg | 78.2 deg | 73.6 deg, ff_hot | extracted |
+| ratio_int1, G/D from the test-mode reading | within 1 % | -0.26 % | -0.29 %, ff_hot | extracted, top |
+| ratio_int2, J/B from the test-mode reading | within 1 % | +0.09 % | +0.17 %, ff_hot | extracted, top |
+| power, supply power of the core | at most 7.2 mW | 2.71 mW | | extracted |
+| startup, common modes settled after a 1 us ramp | at most 5 us | 1.20 us | 1.40 us, ss_cold | extracted |
+| startup_function (project row), tone at 937.5 kHz against H(z) after power-up with tmode open | at most 5 % | 0.35 % | 0.40 %, ff_hot | extracted, top |
+| sequencer_power (project row), sequencer and pull-down in normal mode at 10 MHz | at most 200 uW | 3.15 uW | | kit cells |
+| noise (stretch), 10 kHz to 1 MHz, estimate from .noise | at most 250 uVrms | 197 uVrms | 233 uVrms, ff_hot | extracted |
+| offset (reported), output offset before trim | none | | -11.4 to +9.1 mV, mean plus or minus 3 sigma of 8 samples at tt | extracted |
+| model_agree, model f-3dB against the transistors' | within 2 % | +0.10 % | +0.14 %, ff_hot | model |
+| thd_model, 4096 samples at 544.43 kHz | at most -60 dB | -97.3 dB | -90.3 dB, ss_hot | model |
+| logic_bench, failed checks of the sequencer bench | 0 | 0 | | RTL in Icarus |
+| logic_reset, unknown outputs after reset | 0 | 0 | | RTL in Icarus |
+| flow_route, route violations and unrouted nets | 0 | 0 | | OpenROAD flow |
+| flow_setup, worst setup slack, slow and fast, 5 % derate | at least 0 ns | 4.92 ns | | OpenROAD flow |
+| flow_hold, worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.155 ns | | OpenROAD flow |
 
-The extracted cells were read from the runs of the clean-clone CI run of commit e119f8b as
-they finished (tone, sweep, loop, ratio, start-up at the four corners, model, noise, logic
-and flow). The offset and sequencer_power cells come from `signoff sim` runs of the same
-benches and design outside CI (the 8 samples at tt for the offset, tt alone for the
-other), because that CI run had not finished them when this table was written.
+In the same run the top drew 2.715 mW at tt over the start-up bench's tone, sequencer and
+pull-down included. The drawn first integrator on its own (`signoff run
+signoff/int1.toml`, the cell loaded by the schematic second integrator) gave ota_pm of
+78.2 deg at tt and 73.6 deg at ff_hot, on Magic's netlist with one device a finger, and
+ended SIGNOFF PASS. The planted faults were caught as follows: j_uncrossed read 59.6 % on
+function_tt, f_extra_unit 5.13 to 5.22 % on model_agree, short_accumulate 1858 failures
+on logic_bench, and g_sum_on_v1 failed LVS. The clock_port_renamed fault was not counted
+in that run, because the flow script then exited with an error instead of printing a
+failing slack (`doc/failures/unclocked_flow_passed.rst`).
 
-The top draws 2.704 mW at tt over the start-up bench's tone (sequencer and pull-down
-included, start-up bench), beside the core's 2.70 mW in the power row (tone bench). The
-sequencer with its pull-down alone draws 3.15 uW in normal mode at 10 MHz against the
-0.2 mW allowed for it.
+The margins kept at the worst corner are 73.6 deg of phase margin (aim at least 65), THD
+of -80.6 dB (aim at most -70), f-3dB within 0.33 % of 1.00 MHz and gain at 100 kHz within
+0.011 dB. The first integrator's ratio reads 0.14 % lower drawn than on the schematic at
+tt (`signoff sim` runs of the ratio bench, see Layout), against 0.40 % before the cell was
+redrawn.
 
-The drawn first integrator on its own (`signoff run signoff/int1.toml`, the cell loaded
-by the schematic second integrator) gives ota_pm of 74.5 deg at tt and 72.5 deg at
-ff_hot for its OTA, on Magic's netlist with one device a finger. The margins kept after
-extraction, at the worst corner, are 72.6 deg of phase margin (aim at least 65), THD of
--83.1 dB (aim at most -70), f-3dB within 0.71 % of 1.00 MHz (aim 1 %) and gain at
-100 kHz within 0.005 dB (aim 0.1 dB). The first integrator's ratio reads -0.51 % at tt
-drawn against -0.11 % on the schematic, between -0.46 % and -0.58 % at the four corners,
-and within 0.03 % of -0.51 % over the 8 mismatch samples (`doc/crossings.rst`), so the
-drawn cell adds a fixed error of about 0.4 %. Its cause has not been traced yet.
+The ota_pm and noise figures come from the loop and noise benches holding the transistor
+phase generator in each state. The noise estimate shapes each phase's sampled noise by the
+charge equations' noise transfer. For comparison, switch kT/C alone with 50 fF units gives
+109 uVrms at 27 C by hand (four samplings of G and C into D, and of A, F and J into B,
+each period, shaped the same way).
 
-The extracted ota_pm and noise figures come from the loop and noise benches holding the
-transistor phase generator in each state. The earlier fixture with DC phase lines gave
-the same figures to within 0.01 deg and 0.02 uVrms at the four corners
-(`doc/design_review.rst`, V1).
-
-The schematic ota_pm and noise figures come from separate `signoff sim` runs of the loop
-and noise benches (tt, then ss_cold and ff_hot), because the reference run had the loop
-and noise benches on a phase-generator fixture that was later withdrawn
-(`doc/failures/frozen_latches_lost.rst`); ss_hot was not run for them. The noise
-estimate shapes each phase's sampled noise by the charge equations' noise transfer. For
-comparison, switch kT/C alone with 50 fF units gives 109 uVrms at 27 C by hand (four
-samplings of G and C into D, and of A, F and J into B, each period, shaped the same way).
-
-The block benches, the loop bench, start-up and one tone ran at the crossings beyond the locked
-corners, and the loop margin and ratio readings over the 8 mismatch samples, all outside
-CI (`doc/crossings.rst`). The open items and their reasons are in `signoff/pending`.
+The block benches, the loop bench, start-up and one tone ran at the crossings beyond the
+locked corners, the top's start-up and the ratio bench at ff_cold and ff_hot_low, and the
+loop margin and ratio readings over the 8 mismatch samples, all outside CI
+(`doc/crossings.rst`). The open items and their reasons are in `signoff/pending`.
 
 ## Layout
 
@@ -190,21 +174,21 @@ locked corners (least at ff_hot). DRC (KLayout's deck and Magic's full rules) an
 pass, and the planted layout fault (`tests/faults/g_sum_on_v1.patch`, G's summing-node
 switches drawn onto v1p and v1n) fails LVS.
 
-The ratio and the response were simulated with `signoff sim signoff/kelbiq.toml`
-(`--samples 0`, run folders under `build/layout`), with the extracted cell in the core
-unless the source says schematic. The drawn cell reads 0.140 % below the schematic at tt.
-At ss_cold the two accumulated levels of v1 have magnitudes within 0.1 mV of each other,
-as at tt, so the reset still clears D within its cycles.
+The drawn cell's own share of the ratio error was read with `signoff sim
+signoff/kelbiq.toml ratio` at tt (`--samples 0`, run folders under `build/layout`), once
+with the extracted cell and once with `--schematic`, both with the phase generator of
+338 transistors that the core had then:
 
-| Figure | Corner | Source | Run folder | Value |
-|---|---|---|---|---|
-| ratio_int1 | tt | extracted | `ratio_tt` | -0.252 % |
-| ratio_int1 | tt | schematic | `ratio_tt_schematic` | -0.112 % |
-| ratio_int1, cell as first drawn | tt | extracted | `ratio_tt` at commit 7b1ae22 | -0.542 % |
-| ratio_int1 | ss_cold | extracted | `ratio_ss_cold` | -0.233 % |
-| f-3dB | tt | extracted | `sweep_tt` | 0.9971 MHz |
-| f-3dB | ff_hot | extracted | `sweep_ff_hot` | 0.9966 MHz |
-| f-3dB | ss_cold | extracted | `sweep_ss_cold` | 0.9969 MHz |
+| ratio_int1 at tt | run folder | value |
+|---|---|---|
+| extracted, cell as redrawn | `ratio_tt` | -0.252 % |
+| schematic | `ratio_tt_schematic` | -0.112 % |
+| extracted, cell as first drawn | `ratio_tt` at commit 7b1ae22 | -0.542 % |
+
+So the drawn cell now reads 0.140 % below its schematic, against 0.43 % before. At
+ss_cold (`ratio_ss_cold`) the two accumulated levels of v1 have magnitudes within 0.1 mV
+of each other, as at tt, so the reset still clears D within its cycles. The figures of
+every row are in the Results table.
 
 ## Pins
 
@@ -267,21 +251,18 @@ OpenROAD flow into `build/flow/`. `make model` runs the model bench at the four 
 and writes the model's response from 10 kHz to 5 MHz and its THD spectrum to
 `build/model/CORNER/`, and `make datasheet` adds the top's start-up at tt and draws the
 datasheet's plots (`doc/plots/datasheet_png.py`, which needs matplotlib). `make blocks`,
-`make crossings` and `make mismatch` run block benches, the crossings and the mismatch
-spread through `signoff sim`, outside CI. `make check` runs the Python tests and
-`signoff run` on every configuration in `signoff/`, the two side by side. `.ci/run`
-installs what the checks use and calls `make check`, and prints its wall and CPU time.
-The clean-clone CI run of dc5305d took 2984 s on 8 cores and 353 CPU minutes, before
-the model, the top and the logic were added. Those add the model bench (about 10 CPU
-minutes a corner), the sequencer's 644 transistors to the ratio and start-up runs (about
-twice their time per simulated us), and a planted fault on the model bench, so CI is now
-well over the 30 minutes aimed at (`doc/simulation_speed.rst`).
+`make crossings` and `make mismatch` run block benches, the crossings (the top's start-up
+and ratio benches among them) and the mismatch spread through `signoff sim`, outside CI.
+`make check` runs the Python tests and `signoff run` on every configuration in
+`signoff/`, the two side by side. `.ci/run` installs what the checks use, calls `make
+check`, and prints the ngspice CPU minutes of each bench (`python3 -m kelbiq.cost`) and
+its own wall and CPU time. The clean-clone CI run of c5d8f03 took 831 s of wall time on
+8 cores and 91 CPU minutes, 88 of them in ngspice (`doc/simulation_speed.rst`).
 
 The project needs these tools on the machine: ngspice, xschem, Magic, yosys, Icarus
 Verilog, OpenROAD with its flow scripts under `FLOW_HOME`, the SKY130 kit under
 `PDK_ROOT`, Python 3 with numpy, scipy and pytest, and `signoff`, the sign-off command.
-Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Every row of the
-specification is now built and met in the runs above, but no whole `signoff run
-signoff/kelbiq.toml` of this design had finished when this was written, so KELBIQ is not
-yet signed off.
+Only a `signoff run` whose last line is SIGNOFF PASS is signed off. The clean-clone CI run of c5d8f03 met every row, and
+its first integrator's configuration ended SIGNOFF PASS, but the models configuration
+failed on the clock_port_renamed fault described above, so that run signed nothing off.
 Anything not met yet is listed, with its reason, in `signoff/pending`.

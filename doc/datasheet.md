@@ -62,18 +62,13 @@ breaks the exact synthesis and the loss at 4 MHz.
 
 ## Characteristics
 
-The limits are the specification's. Three sources give the figures, and each line of the
-table names its own:
-
-- schematic: one `signoff run` with every block as a schematic and estimated wire loads,
-  made before the first integrator was drawn and before the top existed (longer benches,
-  ratio and start-up on the core with its mode lines driven by the bench);
-- extracted: the clean-clone CI run of commit e119f8b, with Magic's extraction of the
-  drawn first integrator in the core, the other blocks as schematics, and the ratio and
-  start-up benches on the top with the sequencer as the kit's cell transistors;
-- model: the real-number model with parameters fitted at each corner by the model bench
-  of `make model` (gain at 100 kHz, -3 dB frequency and loss at 4 MHz read off its
-  response), and its THD and agreement figures from the same CI run.
+The limits are the specification's. Every transistor figure comes from one run, the
+clean-clone CI run of commit c5d8f03, with Magic's extraction of the drawn first
+integrator in the core and the other blocks as schematics. Its ratio bench and its
+start-up with tmode open run the top, with the sequencer as the kit's cell transistors.
+The model's THD and agreement come from the model bench of the same run. The model's gain,
+corner and loss are read off its response from `make model`, whose model bench gave the
+same fitted parameters and THD as CI's.
 
 Corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 85 C) and ff_hot
 (1.9 V, 85 C), with resistors and capacitors high at ss and low at ff.
@@ -94,59 +89,49 @@ Corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 85 C) and f
 
 | figure | source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| tone error against H(z) at 546.875 kHz (%) | schematic | 0.14 | 0.16 | 0.17 | 0.15 |
-| tone error against H(z) at 546.875 kHz (%) | extracted | 0.53 | 0.48 | 0.51 | 0.61 |
-| gain at 100 kHz (dB) | schematic | -0.006 | -0.008 | -0.007 | -0.004 |
-| gain at 100 kHz (dB) | extracted | -0.003 | -0.005 | -0.005 | -0.001 |
+| tone error against H(z) at 546.875 kHz (%) | extracted | 0.24 | 0.24 | 0.25 | 0.23 |
+| gain at 100 kHz (dB) | extracted | -0.008 | -0.011 | -0.010 | -0.006 |
 | gain at 100 kHz (dB) | model | -0.007 | -0.007 | -0.008 | -0.007 |
-| -3 dB frequency (MHz) | schematic | 0.9976 | 0.9976 | 0.9973 | 0.9971 |
-| -3 dB frequency (MHz) | extracted | 0.9938 | 0.9942 | 0.9941 | 0.9929 |
-| -3 dB frequency (MHz) | model | 0.9965 | 0.9965 | 0.9964 | 0.9965 |
-| attenuation at 4 MHz (dB) | schematic | 39.13 | 39.15 | 39.16 | 39.14 |
-| attenuation at 4 MHz (dB) | extracted | 38.97 | 39.02 | 39.01 | 38.95 |
-| attenuation at 4 MHz (dB) | model | 39.20 | 39.21 | 39.21 | 39.20 |
-| THD at 546.875 kHz, 0.8 Vppd (dB) | schematic | -93.6 | -84.0 | -89.1 | -93.0 |
-| THD at 546.875 kHz, 0.8 Vppd (dB) | extracted | -90.5 | -83.1 | -84.4 | -88.0 |
-| THD at 544.43 kHz, 4096 samples, 0.8 Vppd (dB) | model | -97.9 | -107.4 | -90.5 | -98.7 |
-| OTA phase margin, least state (deg) | schematic | 77.5 | | | 74.8 |
-| OTA phase margin, least state (deg) | extracted | 74.5 | 76.7 | 77.9 | 72.6 |
-| G/D reading error (%) | schematic | -0.11 | -0.11 | -0.14 | -0.13 |
-| G/D reading error (%) | extracted | -0.54 | -0.48 | -0.51 | -0.62 |
-| J/B reading error (%) | schematic | 0.13 | -0.05 | 0.00 | 0.24 |
-| J/B reading error (%) | extracted | 0.12 | -0.05 | -0.00 | 0.21 |
-| start-up after a 1 us ramp (us) | schematic | 1.16 | 1.36 | 1.16 | 1.30 |
-| start-up after a 1 us ramp (us) | extracted | 1.20 | 1.36 | 1.16 | 1.30 |
-| tone against H(z) after power-up (%) | extracted | 0.81 | 0.69 | 0.77 | 0.94 |
-| output noise 10 kHz to 1 MHz, .noise estimate (uVrms) | schematic | 206 | | | 244 |
+| -3 dB frequency (MHz) | extracted | 0.9968 | 0.9972 | 0.9967 | 0.9968 |
+| -3 dB frequency (MHz) | model | 0.9966 | 0.9965 | 0.9963 | 0.9966 |
+| attenuation at 4 MHz (dB) | extracted | 39.09 | 39.09 | 39.13 | 39.20 |
+| attenuation at 4 MHz (dB) | model | 39.19 | 39.19 | 39.19 | 39.18 |
+| THD at 546.875 kHz, 0.8 Vppd (dB) | extracted | -97.2 | -80.6 | -90.0 | -87.1 |
+| THD at 544.43 kHz, 4096 samples, 0.8 Vppd (dB) | model | -97.3 | -106.4 | -90.3 | -97.8 |
+| OTA phase margin, least state (deg) | extracted | 78.2 | 81.5 | 83.3 | 73.6 |
+| G/D reading error (%) | extracted, top | -0.26 | -0.23 | -0.25 | -0.29 |
+| J/B reading error (%) | extracted, top | +0.09 | -0.03 | -0.01 | +0.17 |
+| start-up after a 1 us ramp (us) | extracted | 1.20 | 1.40 | 1.16 | 1.30 |
+| tone against H(z) after power-up with tmode open (%) | extracted, top | 0.35 | 0.30 | 0.37 | 0.40 |
 | output noise 10 kHz to 1 MHz, .noise estimate (uVrms) | extracted | 197 | 158 | 206 | 233 |
-| model f-3dB against transistors (%) | model | 0.43 | 0.34 | 0.38 | 0.53 |
+| model f-3dB against transistors (%) | model | +0.10 | +0.06 | +0.08 | +0.14 |
 
-The extracted lines were read from the runs of the clean-clone CI run of commit e119f8b,
-and the model's agreement and THD from the model bench of the same run. The model's gain,
-corner and loss come from `make model`, whose model bench gave the same figures. The
-schematic phase margin and noise were run at tt, ss_cold and ff_hot only.
-
-Offset before trim (start-up bench on the top, 8 seeded mismatch samples at tt, `signoff sim` outside CI): -14.5 to +8.6 mV,
-mean plus or minus 3 sigma. The filter has no trim.
+Offset before trim (start-up bench on the core, 8 seeded mismatch samples at tt, same CI
+run): -11.4 to +9.1 mV, mean plus or minus 3 sigma. The filter has no trim.
 
 | supply power at tt | figure | source |
 |---|---|---|
-| core, tone at 546.875 kHz | 2.70 mW | extracted, tone bench (CI run of e119f8b) |
-| top, start-up bench's tone at 937.5 kHz | 2.704 mW | extracted, start-up bench (CI run of e119f8b) |
-| sequencer and tmode pull-down, normal mode at 10 MHz | 3.15 uW (at most 200 uW) | sequencer as kit cells, sequencer_power bench (`signoff sim` outside CI) |
+| core, tone at 546.875 kHz | 2.71 mW | extracted, tone bench |
+| top, start-up bench's tone at 937.5 kHz | 2.715 mW | extracted, start-up bench on the top |
+| sequencer and tmode pull-down, normal mode at 10 MHz | 3.15 uW (at most 200 uW) | sequencer as kit cells, sequencer_power bench |
 
-| model parameters, fitted by the model bench of `make model` (extracted core) | tt | ss_cold | ss_hot | ff_hot |
+All three come from the same CI run.
+
+| model parameters, fitted by the model bench (extracted core) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | INT1 OTA gain at zero output, least over the swing (dB) | 71.2, 70.6 | 70.4, 70.4 | 69.5, 68.5 | 71.1, 70.6 |
-| INT2 OTA gain at zero output, least over the swing (dB) | 70.5, 70.3 | 69.8, 69.8 | 69.2, 68.9 | 70.8, 70.5 |
-| INT1 settled fraction at a 0.2 V step | 0.99961 | 0.99964 | 0.99966 | 0.99960 |
+| INT2 OTA gain at zero output, least over the swing (dB) | 70.5, 70.3 | 69.7, 69.7 | 69.2, 68.9 | 70.8, 70.5 |
+| INT1 settled fraction at a 0.2 V step | 1.00000 | 1.00000 | 1.00000 | 1.00000 |
 | INT2 settled fraction at a 0.1 V step | 0.99999 | 0.99998 | 0.99998 | 1.00000 |
+
+The first integrator's settling fit leaves no unsettled fraction at a 0.2 V step at any
+corner, and the printed figure is held at 1.
 
 The test sequencer routed through the stock OpenROAD flow on sky130hd has 76 cells
 (829.5 um2 without taps and fill), no route violation, 4.92 ns of setup slack and
 0.155 ns of hold slack, the worst of the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C,
 1.95 V) corners with a 5 % derate at a 10 MHz clock. Its RTL passes its Icarus bench
-with no failure and its reset test with no unknown output (logic and flow benches of the clean-clone CI run of commit e119f8b).
+with no failure and its reset test with no unknown output (logic and flow benches of the clean-clone CI run of commit c5d8f03).
 
 ## Plots
 
@@ -160,18 +145,19 @@ same model bench as CI's.
 
 ![THD spectrum](plots/thd_spectrum.png)
 
-The model's output spectrum at ss_hot, the corner of its worst THD (-90.5 dB), for the
+The model's output spectrum at ss_hot, the corner of its worst THD (-90.3 dB), for the
 4096-sample record of 223 cycles at 544.43 kHz and 0.8 Vppd (`make model`). The model
 carries each OTA's gain against output level and settled fraction against step size. It
-has no switch charge injection, so the transistor tone at 546.875 kHz reads worse at
-every corner (-83.1 dB against the model's -107.4 dB at ss_cold, -84.4 dB against
--90.5 dB at ss_hot).
+has no switch charge injection, so the transistor tone at 546.875 kHz can read worse
+(-80.6 dB against the model's -106.4 dB at ss_cold, -90.0 dB against -90.3 dB at
+ss_hot).
 
 ![Start-up](plots/startup.png)
 
-Power-up at tt with tmode open (start-up bench on the top, a `signoff sim` run at tt outside CI, the same deck that `make datasheet` runs). The supply, vcm
-and iref ramp over 1 us, the clock and a held tone run from the first edge, and both
-common modes are within 20 mV of vcm after 1.20 us.
+Power-up at tt with tmode open (start-up bench on the top, `make datasheet`, a `signoff
+sim` run at tt outside CI of the deck that CI runs). The supply, vcm and iref ramp over
+1 us, the clock and a held tone run from the first edge, and both common modes are within
+20 mV of vcm after 1.20 us.
 
 ![First integrator, drawn](plots/int1_layout.png)
 
