@@ -310,5 +310,7 @@ tone, 4 sweep, 12 start-up, 8 ratio (four of them for j_uncrossed) and 8 model r
 old sign-off adds up to about 174 ngspice minutes here, about 178 with the rest of CI,
 against the 223 CPU minutes measured for it on another machine. The new sign-off is
 therefore about 51 % of the old one on the same machine, short of the 40 % aimed at, while
-its wall time (831 s) is within the 18 minutes aimed at. The miss is listed as
-``ci_time`` in ``signoff/pending``.
+its wall time (831 s) is within the 18 minutes aimed at. The clean-clone CI run of 9c4484f, which
+changed only the flow script's handling of an untimed slack and the documents, took 891 s
+and 95 CPU minutes (92.7 of them ngspice), about 53 % of the old sign-off. The miss is
+listed as ``ci_time`` in ``signoff/pending``.

@@ -92,7 +92,9 @@ ended SIGNOFF PASS. The planted faults were caught as follows: j_uncrossed read 
 function_tt, f_extra_unit 5.13 to 5.22 % on model_agree, short_accumulate 1858 failures
 on logic_bench, and g_sum_on_v1 failed LVS. The clock_port_renamed fault was not counted
 in that run, because the flow script then exited with an error instead of printing a
-failing slack (`doc/failures/unclocked_flow_passed.rst`).
+failing slack (`doc/failures/unclocked_flow_passed.rst`). In the clean-clone CI run of
+9c4484f, which ran the same circuits and benches and gave the same figures, it failed
+flow_setup at -100 ns.
 
 The margins kept at the worst corner are 73.6 deg of phase margin (aim at least 65), THD
 of -80.6 dB (aim at most -70), f-3dB within 0.33 % of 1.00 MHz and gain at 100 kHz within
@@ -262,7 +264,8 @@ its own wall and CPU time. The clean-clone CI run of c5d8f03 took 831 s of wall 
 The project needs these tools on the machine: ngspice, xschem, Magic, yosys, Icarus
 Verilog, OpenROAD with its flow scripts under `FLOW_HOME`, the SKY130 kit under
 `PDK_ROOT`, Python 3 with numpy, scipy and pytest, and `signoff`, the sign-off command.
-Only a `signoff run` whose last line is SIGNOFF PASS is signed off. The clean-clone CI run of c5d8f03 met every row, and
-its first integrator's configuration ended SIGNOFF PASS, but the models configuration
-failed on the clock_port_renamed fault described above, so that run signed nothing off.
+Only a `signoff run` whose last line is SIGNOFF PASS is signed off. The clean-clone CI run of 9c4484f (891 s of wall time,
+95 CPU minutes) ended SIGNOFF PASS on both configurations, `signoff/int1.toml` and
+`signoff/kelbiq.toml`, with every row met and every planted fault caught. The run of
+c5d8f03 before it met every row but failed on the clock_port_renamed fault.
 Anything not met yet is listed, with its reason, in `signoff/pending`.
