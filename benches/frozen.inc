@@ -66,6 +66,9 @@ rinp vcm_src inp 500
 rinn vcm_src inn 500
 coutp outp 0 0.2p
 coutn outn 0 0.2p
+* the core's estimate for the undrawn join from each first-integrator OTA output to v1
+cw_v1p v1p 0 18f
+cw_v1n v1n 0 18f
 ctestp testp 0 2p
 ctestn testn 0 2p
 

@@ -368,10 +368,12 @@ list carries it.
      - The join from each OTA output to v1 was neither drawn nor estimated.
      - minor
      - Not drawn, because the loop bench opens that join to measure ota_pm.
-       The core carries 18 fF on each of v1p and v1n, the capacitance Magic
-       extracted for a trial 120 um route drawn over the cell.
+       The core and the loop fixture carry 18 fF on each of v1p and v1n, the
+       capacitance Magic extracted for a trial 120 um route drawn over the
+       cell. The fixture got it after the CI run of 9c4484f, which moved
+       ota_pm at tt from 78.153 to 78.168 deg in a ``signoff sim`` run.
      - LVS of int1 in ``signoff/int1.toml``; the wire estimate in
-       ``spice/kelbiq_core.spice``
+       ``spice/kelbiq_core.spice`` and ``benches/frozen.inc``
    * - Y6
      - The sequencer clears its mode lines asynchronously when tmode falls,
        and a fall in the 0.6 ns after a falling clk edge can leave a runt on

@@ -5,6 +5,7 @@ import re
 import sys
 
 TIMING = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.MULTILINE)
+NGSPICE = re.compile(r"^Circuit: ", re.MULTILINE)  # the line ngspice prints as it reads a deck
 
 
 def bench_of(path, root):
@@ -27,7 +28,7 @@ def costs(root):
     untimed = collections.Counter()
     for log in sorted(root.rglob("*.log")):
         text = log.read_text(errors="replace")
-        if "ngspice" not in text.lower() and "Circuit:" not in text:
+        if not NGSPICE.search(text):
             continue
         found = TIMING.findall(text)
         bench = bench_of(log, root)

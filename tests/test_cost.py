@@ -18,6 +18,8 @@ def test_runs_add_up_by_bench_and_fault(tmp_path):
     log(tmp_path / "spec" / "model" / "tt" / "record.log", 90)
     log(tmp_path / "faults" / "j_uncrossed" / "spec" / "tone" / "tt" / "run.log", 240)
     (tmp_path / "spec" / "tone" / "tt" / "extract.log").write_text("Magic extraction\n")
+    (tmp_path / "cells" / "int1").mkdir(parents=True)
+    (tmp_path / "cells" / "int1" / "netgen.log").write_text("Contents of circuit 1:  Circuit: 'x'\n")
     seconds, runs, untimed = cost.costs(tmp_path)
     assert seconds == {"tone": 180, "model": 120, "faults/j_uncrossed: tone": 240}
     assert runs == {"tone": 2, "model": 2, "faults/j_uncrossed: tone": 1}

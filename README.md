@@ -137,7 +137,7 @@ mirror-symmetric about its horizontal axis, p half above.
   beyond the device tops and drop through metal3 to short pieces over the reset and test
   stripes, so no summing-node stripe runs under v1.
 - The join from each OTA output to v1 is not drawn, because the loop bench opens it. The
-  core carries 18 fF on each v1 for it, the capacitance that Magic extracted for a trial
+  core and the loop fixture carry 18 fF on each v1 for it, the capacitance that Magic extracted for a trial
   route of 120 um over the drawn cell.
 - The OTA's input pair is ABBA with dummy fingers at both ends and a substrate guard
   ring, the fold PMOS are interdigitated ABBAABBA and the sink NMOS ABBA.
