@@ -160,3 +160,69 @@ def test_command_line_writes_json(tmp_path, capsys):
     assert set(result["figures"]) == {"gain_100k_db", "f3db_mhz", "atten_4m_db", "err_546k_pct"}
     shown = capsys.readouterr().out
     assert "unswitched" in shown and "0.99857" in shown
+
+
+# THIRD-ORDER MODE
+def test_exact_third_order_set_matches_target(units):
+    branches = synth.branches3()
+    for p_from in ("v2a", "v2"):
+        values = synth.exact3(units, 28, p_from)
+        z = on_circle(FREQUENCIES)
+        error = np.abs(synth.h_syn3(z, values, synth.branches3(p_from)) - synth.h_target3(z))
+        assert error.max() < 1e-9
+    assert branches["P"]["from"] == "v2"
+
+
+def test_exact_third_order_set_in_time_matches_target(units):
+    values = synth.exact3(units, 28, "v2a")
+    x = np.random.default_rng(4).normal(size=400)
+    k = synth.prewarp()
+    numerator = k**3 * np.array([1.0, 3.0, 3.0, 1.0])
+    denominator = np.convolve(synth.denominator3(), synth.section_pole())
+    expected = lfilter(numerator, denominator, x)
+    v3 = synth.charge_run(x, values, synth.branches3("v2a"))[3]
+    assert np.abs(v3 - expected).max() < 1e-9
+
+
+def test_exact_third_order_keeps_the_drawn_integrator(units):
+    values = synth.exact3(units, 28, "v2a")
+    assert {name: values[name] for name in ("G", "C", "D", "B")} == {"G": 16, "C": 16, "D": 31, "B": 31}
+    assert values["I"] == pytest.approx(0, abs=1e-9)
+    assert values["Fs"] / values["Bs"] == pytest.approx(2 * synth.prewarp() / (1 - synth.prewarp()))
+
+
+@pytest.mark.parametrize("name", list(synth.SECTION_BRANCHES))
+def test_flipped_section_term_breaks_the_match(units, name):
+    branches = {key: dict(row) for key, row in synth.branches3("v2a").items()}
+    branches[name]["term"] *= -1
+    values = synth.exact3(units, 28, "v2a")
+    z = on_circle(FREQUENCIES)
+    assert np.abs(synth.h_syn3(z, values, branches) - synth.h_target3(z)).max() > 1e-2
+
+
+def test_third_order_set_meets_its_criteria(synthesis):
+    third = synthesis["third_order"]
+    figures = third["figures"]
+    assert abs(figures["gain_100k_db"]) <= synth.GAIN3_CRITERION_DB
+    assert abs(figures["f3db_mhz"] - 1.0) <= synth.CORNER3_CRITERION
+    assert figures["atten_4m_db"] >= synth.STOP3_AIM_DB
+    assert figures["err_546k_pct"] <= synth.ERROR3_LIMIT_PCT
+    assert max(third["swing"]["v1"], third["swing"]["v2"]) <= third["swing"]["v1_second_order"]
+    assert {name: third["units"][name] for name in ("G", "C", "D", "B")} == {"G": 16, "C": 16, "D": 31, "B": 31}
+
+
+def test_third_order_time_run_agrees_with_transfer(synthesis):
+    units3 = synthesis["third_order"]["units"]
+    n = np.arange(256)
+    x = np.sin(2 * np.pi * 9 * n / 128)
+    v3 = synth.charge_run(x, units3, synth.branches3())[3]
+    measured = np.fft.fft(v3[-128:])[9] / np.fft.fft(x[-128:])[9]
+    assert abs(measured - synth.h_syn3(on_circle(synth.FS * 9 / 128), units3)) < 1e-12
+
+
+def test_mode_units_add_up(synthesis):
+    third = synthesis["third_order"]
+    for name, split in third["mode_units"].items():
+        assert split["shared"] + split["second"] == synthesis["units"][name]
+        assert split["shared"] + split["third"] == third["units"][name]
+        assert min(split["second"], split["third"]) == 0
