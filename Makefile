@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM = xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1'
 
-CELLS = ota cmfb bias tg_sig tg_lvt clkgen capint1 capint2
+CELLS = ota cmfb bias tg_sig tg_lvt tg_small clkgen capint1 capint2 capsec
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

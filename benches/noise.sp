@@ -1,13 +1,16 @@
 KELBIQ output noise, an estimate from .noise of each phase's held network
 .include spice/int1.spice
 .include spice/int2.spice
+.include spice/sec.spice
 .include build/netlist/ota.spice
 .include build/netlist/cmfb.spice
 .include build/netlist/bias.spice
 .include build/netlist/tg_sig.spice
 .include build/netlist/tg_lvt.spice
+.include build/netlist/tg_small.spice
 .include build/netlist/capint1.spice
 .include build/netlist/capint2.spice
+.include build/netlist/capsec.spice
 .include build/netlist/clkgen.spice
 .include benches/frozen.inc
 
@@ -44,11 +47,11 @@ foreach index 1 2
   alterparam st_tsel = 0
   reset
   op
-  print v(vdd) v(p1) v(p1_b) v(p2) v(p2_b) v(sig_in1) v(sig_in1_b) v(sig_lcm2) v(sig_lcm2_b) v(sig_rcm1e) v(sig_rcm1e_b) v(sig_rcm2e) v(sig_rcm2e_b) v(sig_sum1e) v(sig_sum1e_b) v(sig_sum2e) v(sig_sum2e_b) v(loop_in1) v(loop_in1_b) v(loop_in2) v(loop_in2_b) v(loop_lcm1) v(loop_lcm1_b) v(loop_lcm2) v(loop_lcm2_b) v(loop_rcm1e) v(loop_rcm1e_b) v(loop_rcm2e) v(loop_rcm2e_b) v(loop_sum1e) v(loop_sum1e_b) v(loop_sum2e) v(loop_sum2e_b) v(rst_q) v(rst_q_b) v(tsel_q) v(tsel_q_b) > gates_{$state}.txt
-  foreach latch en_sig_l1 en_loop_l1 rst_l1 tsel_l1 en_sig_l2 en_loop_l2 rst_g tsel_g
+  print v(vdd) v(p1) v(p1_b) v(p2) v(p2_b) v(sig_in1) v(sig_in1_b) v(sig_lcm2) v(sig_lcm2_b) v(sig_rcm1e) v(sig_rcm1e_b) v(sig_rcm2e) v(sig_rcm2e_b) v(sig_sum1e) v(sig_sum1e_b) v(sig_sum2e) v(sig_sum2e_b) v(loop_in1) v(loop_in1_b) v(loop_in2) v(loop_in2_b) v(loop_lcm1) v(loop_lcm1_b) v(loop_lcm2) v(loop_lcm2_b) v(loop_rcm1e) v(loop_rcm1e_b) v(loop_rcm2e) v(loop_rcm2e_b) v(loop_sum1e) v(loop_sum1e_b) v(loop_sum2e) v(loop_sum2e_b) v(rst_q) v(rst_q_b) v(tsel_q) v(tsel_q_b) v(m3) v(m3_b) v(sec_in1) v(sec_in1_b) > gates_{$state}.txt
+  foreach latch en_sig_l1 en_loop_l1 rst_l1 tsel_l1 en_sig_l2 en_loop_l2 rst_g tsel_g order3_l1 order3_l2 order3_g
     let keep_{$latch} = @rkeep_{$latch}_h[i] + @rkeep_{$latch}_l[i]
   end
-  print keep_en_sig_l1 keep_en_loop_l1 keep_rst_l1 keep_tsel_l1 keep_en_sig_l2 keep_en_loop_l2 keep_rst_g keep_tsel_g > keepers_{$state}.txt
+  print keep_en_sig_l1 keep_en_loop_l1 keep_rst_l1 keep_tsel_l1 keep_en_sig_l2 keep_en_loop_l2 keep_rst_g keep_tsel_g keep_order3_l1 keep_order3_l2 keep_order3_g > keepers_{$state}.txt
 end
 
 * PHASE 1

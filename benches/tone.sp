@@ -1,10 +1,14 @@
 KELBIQ tone at 546.875 kHz, 128-sample coherent record
 .include spice/int1.spice
 .include spice/int2.spice
+.include spice/sec.spice
 .include spice/kelbiq_core.spice
 .include benches/normal_mode.inc
 .include tests/cases/tone.sp
 .options klu
+
+* second-order mode
+rorder3 order3 0 1k
 
 xstim in_p in_n vcm_src tone_stimulus
 

@@ -23,7 +23,12 @@ CASE_KEYS = {
     "sweep": ("period", "first_rise", "output_lead", "settle_periods", "samples", "passband_bin", "corner_bins", "stop_bin"),
     "ratio": ("levels", "accumulate_cycles", "read_times", "window", "check_times", "tlvl", "tdone"),
     "startup": ("period", "first_rise", "output_lead", "settle_periods", "samples", "bin"),
+    "startup3": ("period", "first_rise", "output_lead", "settle_periods", "samples", "bin"),
+    "tone3": ("period", "first_rise", "output_lead", "settle_periods", "samples", "bin", "mode_edge"),
+    "sweep3": ("period", "first_rise", "output_lead", "settle_periods", "samples", "passband_bin", "corner_bins", "stop_bin"),
 }
+OUTPUTS = {"tone": ("outp", "outn"), "sweep": ("outp", "outn"), "tone3": ("out3p", "out3n"), "sweep3": ("out3p", "out3n")}
+MODE_CHANGE_BAND = 0.01  # of the settled tone's amplitude
 
 
 class MeasureError(Exception):
@@ -169,9 +174,9 @@ def sample_times(time, clock, case):
     return edges[:-1] + INPUT_SAMPLE * case["period"], edges[1:] - case["output_lead"]
 
 
-def held_samples(data, case):
+def held_samples(data, case, outputs=("outp", "outn")):
     """x(n) late in phase 1 and y(n) at the end of phase 2, for the record's periods."""
-    time, clock, inp, inn, outp, outn, vcm = waves(data, "clk", "inp", "inn", "outp", "outn", "vcm")
+    time, clock, inp, inn, outp, outn, vcm = waves(data, "clk", "inp", "inn", *outputs, "vcm")
     input_times, output_times = sample_times(time, clock, case)
     x = at(time, inp - inn, input_times)
     y = at(time, outp - outn, output_times)
@@ -214,18 +219,18 @@ def ratio_at(x_spectrum, y_spectrum, place):
 
 
 # BENCHES
-def h_error_pct(x_spectrum, y_spectrum, place, units):
+def h_error_pct(x_spectrum, y_spectrum, place, units, response=synth.h_syn):
     """100 |H_meas - H_syn| / |H_syn| at one bin of a coherent record."""
     measured = ratio_at(x_spectrum, y_spectrum, place)
-    expected = synth.h_syn(np.exp(2j * np.pi * place / len(x_spectrum)), units)
+    expected = response(np.exp(2j * np.pi * place / len(x_spectrum)), units)
     return 100 * abs(measured - expected) / abs(expected), measured
 
 
-def tone(data, case, units):
-    x, y, common = held_samples(data, case)
+def tone(data, case, units, outputs=("outp", "outn"), response=synth.h_syn):
+    x, y, common = held_samples(data, case, outputs)
     place = case["bin"]
     x_spectrum, y_spectrum = np.fft.fft(x), np.fft.fft(y)
-    error, measured = h_error_pct(x_spectrum, y_spectrum, place, units)
+    error, measured = h_error_pct(x_spectrum, y_spectrum, place, units, response)
     figures = {
         "h_err_pct": error,
         "thd_db": thd_db(y_spectrum, place),
@@ -235,8 +240,8 @@ def tone(data, case, units):
     return figures, common
 
 
-def sweep(data, case, units):
-    x, y, common = held_samples(data, case)
+def sweep(data, case, units, outputs=("outp", "outn")):
+    x, y, common = held_samples(data, case, outputs)
     x_spectrum, y_spectrum = np.fft.fft(x), np.fft.fft(y)
     rate = 1 / case["period"]
 
@@ -262,6 +267,27 @@ def sweep(data, case, units):
         "cm_first_mv": 1e3 * common,
     }
     return figures, common
+
+
+def mode_change(data, case, outputs=("out3p", "out3n")):
+    """Periods from the order3 edge until out3, and every later sample of the record, lies
+    within 1 % of the settled tone fitted to the record."""
+    time, clock, outp, outn = waves(data, "clk", *outputs)
+    period, first = case["period"], case["settle_periods"]
+    edge_period = int(round((case["mode_edge"] - case["first_rise"]) // period))
+    last = first + case["samples"]
+    edges = numbered_edges(time, clock, case, range(edge_period, last + 1))
+    y = at(time, outp - outn, edges[1:] - case["output_lead"])
+    record = y[first - edge_period:]
+    place = case["bin"]
+    spectrum = np.fft.fft(record)
+    amplitude = 2 * abs(spectrum[place]) / len(record)
+    if amplitude <= 0:
+        raise MeasureError("out3 carries no tone in the record")
+    n = np.arange(edge_period, last) - first
+    settled = 2 * (spectrum[place] * np.exp(2j * np.pi * place * n / len(record))).real / len(record)
+    outside = np.nonzero(np.abs(y - settled) > MODE_CHANGE_BAND * amplitude)[0]
+    return 0 if outside.size == 0 else int(outside[-1]) + 1
 
 
 def check_sequence(data, case):
@@ -330,9 +356,10 @@ def _last_exit(time, deviation):
     return time[last] + fraction * (time[last + 1] - time[last])
 
 
-def startup(data, case, units=None):
-    """Start-up time of both common modes from the ramp, and the held tone's record at the
-    end: its DC term (the offset) and its error against H(z)."""
+def startup(data, case, units=None, third=False):
+    """Start-up time of the common modes from the ramp, and the held tone's record at the
+    end: its DC term (the offset) and its error against H(z). In third-order mode the section's
+    common mode counts too, and the tone is read at out3 against H3(z)."""
     time, clock, vdd, vcm, inp, inn, v1p, v1n, outp, outn = waves(
         data, "clk", "vdd", "vcm_ref", "inp", "inn", "v1p", "v1n", "outp", "outn")
     final = vdd[-1]
@@ -346,6 +373,11 @@ def startup(data, case, units=None):
         ramp_done = time[reached - 1] + fraction * (time[reached] - time[reached - 1])
 
     exits = [_last_exit(time, (v1p + v1n) / 2 - vcm), _last_exit(time, (outp + outn) / 2 - vcm)]
+    response = synth.h_syn
+    if third:
+        outp, outn = waves(data, "out3p", "out3n")
+        exits.append(_last_exit(time, (outp + outn) / 2 - vcm))
+        response = synth.h_syn3
     settled = None not in exits
     finish = max(exits) if settled else time[-1]
 
@@ -357,7 +389,8 @@ def startup(data, case, units=None):
     x = at(time, inp - inn, input_times)
     y = at(time, outp - outn, output_times)
     x_spectrum, y_spectrum = np.fft.fft(x), np.fft.fft(y)
-    error, _ = h_error_pct(x_spectrum, y_spectrum, case["bin"], synth.load()["units"] if units is None else units)
+    error, _ = h_error_pct(x_spectrum, y_spectrum, case["bin"], synth.load()["units"] if units is None else units,
+                           response)
     figures = {
         "settle_us": max(finish - ramp_done, 0.0) * 1e6,
         "vos_mv": float(np.mean(y)) * 1e3,
@@ -516,15 +549,22 @@ GATE_TOLERANCE = 0.1  # share of the supply
 KEEPER_LIMIT_A = 1e-7  # a latch held off its state draws vdd / rkeep, over 300 uA
 
 # Retiming latches of the phase generator that the frozen fixture ties to their state
-KEEPERS = ("en_sig_l1", "en_loop_l1", "rst_l1", "tsel_l1", "en_sig_l2", "en_loop_l2", "rst_g", "tsel_g")
+KEEPERS = ("en_sig_l1", "en_loop_l1", "rst_l1", "tsel_l1", "en_sig_l2", "en_loop_l2", "rst_g", "tsel_g",
+           "order3_l1", "order3_l2", "order3_g")
 
-# Mode-net levels of each frozen state (clk high is phase 1)
-LOOP_STATES = {
+# Mode-net levels of each frozen state (clk high is phase 1), in both orders
+SECOND_ORDER_STATES = {
     "phase1": {"clk": 1, "en_sig": 1, "en_loop": 1, "rst": 0, "tsel": 0},
     "phase2": {"clk": 0, "en_sig": 1, "en_loop": 1, "rst": 0, "tsel": 0},
     "reset": {"clk": 1, "en_sig": 0, "en_loop": 0, "rst": 1, "tsel": 0},
     "testhold": {"clk": 1, "en_sig": 0, "en_loop": 0, "rst": 0, "tsel": 1},
 }
+LOOP_STATES = {
+    **{state: {**levels, "order3": 0} for state, levels in SECOND_ORDER_STATES.items()},
+    **{f"{state}_3": {**levels, "order3": 1} for state, levels in SECOND_ORDER_STATES.items()},
+}
+# The section's OTA is unbiased in second-order mode, so it has a loop only with order3 high
+STATE_AMPLIFIERS = {state: (1, 2, 3) if levels["order3"] else (1, 2) for state, levels in LOOP_STATES.items()}
 
 # Gated lines of the phase generator as (set, name, phase, kind)
 GATED_LINES = [
@@ -545,6 +585,8 @@ def gate_levels(levels):
         enabled = levels[f"en_{group}"]
         on = phase[rail] or not enabled if kind == "or" else phase[rail] and enabled
         wanted[f"{group}_{name}"] = int(bool(on))
+    wanted["m3"] = levels["order3"]
+    wanted["sec_in1"] = int(bool(phase[1] and levels["order3"]))
     for line in list(wanted):
         wanted[f"{line}_b"] = 1 - wanted[line]
     return wanted
@@ -606,12 +648,12 @@ def check_state(folder, state):
     return check_keepers(read_values(folder / f"keepers_{state}.txt", voltages=False), state)
 
 
-def read_loop(folder, amplifiers=(1, 2)):
+def read_loop(folder, amplifiers=(1, 2, 3)):
     """Loop gains from the loop bench's files loop_STATE_OTA_MODE.dat, each holding the
     probe quantities of the voltage and current runs."""
     joined = {}
     for state in LOOP_STATES:
-        for amplifier in amplifiers:
+        for amplifier in (number for number in amplifiers if number in STATE_AMPLIFIERS[state]):
             for mode in ("dm", "cm"):
                 name = f"{state}_{amplifier}_{mode}"
                 data = read_wrdata(pathlib.Path(folder) / f"loop_{name}.dat")
@@ -628,7 +670,7 @@ def read_loop(folder, amplifiers=(1, 2)):
     return joined
 
 
-def run(bench, folder, case_path, amplifiers=(1, 2)):
+def run(bench, folder, case_path, amplifiers=(1, 2, 3)):
     if bench == "loop":
         keeper = max(check_state(folder, state) for state in LOOP_STATES)
         _show({**loop(read_loop(folder, amplifiers)), "keeper_na": 1e9 * keeper})
@@ -645,8 +687,9 @@ def run(bench, folder, case_path, amplifiers=(1, 2)):
 
     case = _case(bench, case_path)
     units = synth.load()["units"]
-    if bench == "startup":
-        figures, settled = startup(data, case, units)
+    if bench in ("startup", "startup3"):
+        third = bench == "startup3"
+        figures, settled = startup(data, case, synth.load()["third_order"]["units"] if third else units, third)
         _show(figures)
         if not settled:
             print("startup: the output common mode did not settle before the end of the record")
@@ -655,18 +698,25 @@ def run(bench, folder, case_path, amplifiers=(1, 2)):
     if bench == "ratio":
         _show(ratio(data, case, units))
         return
-    figures, common = {"tone": tone, "sweep": sweep}[bench](data, case, units)
+    if bench == "tone3":
+        units3 = synth.load()["third_order"]["units"]
+        figures, common = tone(data, case, units3, OUTPUTS[bench], synth.h_syn3)
+        figures["mode_change_periods"] = mode_change(data, case)
+    elif bench == "sweep3":
+        figures, common = sweep(data, case, units, OUTPUTS[bench])
+    else:
+        figures, common = {"tone": tone, "sweep": sweep}[bench](data, case, units)
     _show(figures)
     check_common_mode(common)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kelbiq.measure")
-    parser.add_argument("bench", choices=["tone", "sweep", "ratio", "startup", "loop", "noise"])
+    parser.add_argument("bench", choices=["tone", "sweep", "tone3", "sweep3", "ratio", "startup", "startup3", "loop", "noise"])
     parser.add_argument("--dir", help="folder of BENCH.dat (default $SIGNOFF_DIR)")
     parser.add_argument("--case", help="case file (default tests/cases/BENCH.json)")
-    parser.add_argument("--amplifiers", type=int, nargs="+", choices=[1, 2], default=[1, 2],
-                        help="loop: the OTAs judged (default both)")
+    parser.add_argument("--amplifiers", type=int, nargs="+", choices=[1, 2, 3], default=[1, 2, 3],
+                        help="loop: the OTAs judged (default all three)")
     arguments = parser.parse_args(argv)
 
     folder = arguments.dir or os.environ.get("SIGNOFF_DIR")

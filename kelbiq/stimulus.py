@@ -26,6 +26,12 @@ TONE_BIN = 7
 TONE_SAMPLES = 128
 OUTPUT_PEAK = 0.4
 
+# THIRD-ORDER TONE
+# order3 rises just after a rising edge, as the sequencer's two stages hand it on, and the
+# record starts SETTLE_PERIODS later
+MODE_EDGE_PERIOD = 20
+MODE_EDGE_DELAY = 2e-9
+
 # SWEEP
 SWEEP_SAMPLES = 200
 PASSBAND_BIN = 2
@@ -123,11 +129,46 @@ def tone_case(units):
     return case, x
 
 
+def tone3_case(units3):
+    """Tone that gives 0.8 Vppd at out3, with the record placed after the order3 edge."""
+    periods = MODE_EDGE_PERIOD + SETTLE_PERIODS + TONE_SAMPLES + SPARE_PERIODS
+    gain = abs(synth.h_syn3(np.exp(2j * np.pi * TONE_BIN / TONE_SAMPLES), units3))
+    amplitude = OUTPUT_PEAK / gain
+    x = amplitude * np.sin(2 * np.pi * TONE_BIN * np.arange(periods) / TONE_SAMPLES)
+    case = {
+        "comment": NOTE,
+        "period": PERIOD,
+        "first_rise": FIRST_RISE,
+        "input_delay": INPUT_DELAY,
+        "output_lead": OUTPUT_LEAD,
+        "mode_edge_period": MODE_EDGE_PERIOD,
+        "mode_edge": FIRST_RISE + MODE_EDGE_PERIOD * PERIOD + MODE_EDGE_DELAY,
+        "settle_periods": MODE_EDGE_PERIOD + SETTLE_PERIODS,
+        "samples": TONE_SAMPLES,
+        "bin": TONE_BIN,
+        "amplitude": amplitude,
+        "stop_time": FIRST_RISE + periods * PERIOD,
+    }
+    return case, x
+
+
+def mode_include(case):
+    lines = [f"* {NOTE}", ".subckt order3_stimulus order3"]
+    edge = case["mode_edge"]
+    lines += pwl_source("vorder3", "order3", "0", [(0.0, 0.0), (edge, 0.0), (edge + MODE_EDGE, "{vdd}")])
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
 # SWEEP
-def _peaks(x, units):
-    """Largest |v1| and |v2| of each row of x, counting v2 in phase 1 as well."""
-    v1, v2, held = synth.charge_run(x, units)
-    return np.abs(v1).max(axis=-1), np.maximum(np.abs(v2), np.abs(held)).max(axis=-1)
+def _peaks(x, units, branches=None):
+    """Largest |v1| and |v2| of each row of x, counting v2 in phase 1 as well, and |v3| with
+    the section."""
+    if branches is None:
+        v1, v2, held = synth.charge_run(x, units)
+        return np.abs(v1).max(axis=-1), np.maximum(np.abs(v2), np.abs(held)).max(axis=-1)
+    v1, v2, held, v3 = synth.charge_run(x, units, branches)
+    return np.abs(v1).max(axis=-1), np.maximum.reduce([np.abs(v2), np.abs(held), np.abs(v3)]).max(axis=-1)
 
 
 def _allowance(fixed, moving, limit):
@@ -138,7 +179,9 @@ def _allowance(fixed, moving, limit):
     return room.reshape(room.shape[0], -1).min(axis=-1)
 
 
-def sweep_case(units):
+def sweep_case(units, branches=None):
+    """Multi-tone record within the swing of every node. With the third-order branches the
+    units are the third-order set and the section's output counts as well."""
     periods = SETTLE_PERIODS + SWEEP_SAMPLES + SPARE_PERIODS
     n = np.arange(periods)
     rng = np.random.default_rng(PHASE_SEED)
@@ -149,7 +192,7 @@ def sweep_case(units):
     passband_bins = (PASSBAND_BIN, *CORNER_BINS)
     angles = 2 * np.pi * np.outer(passband_bins, n) / SWEEP_SAMPLES
     passband = np.sin(angles[None, :, :] + passband_phases[:, :, None]).sum(axis=1)
-    first, second = _peaks(passband, units)
+    first, second = _peaks(passband, units, branches)
     scale = SWING_PEAK / 2 / np.maximum(first, second)
     best = int(np.argmax(scale))
     passband_amplitude = float(scale[best])
@@ -158,14 +201,14 @@ def sweep_case(units):
     # 4 MHz tone as large as the rest of the swing allows
     stop_phases = np.linspace(0, 2 * np.pi, 360, endpoint=False)
     stop = np.sin(2 * np.pi * STOP_BIN * n[None, :] / SWEEP_SAMPLES + stop_phases[:, None])
-    fixed = np.stack(synth.charge_run(passband_x, units))
-    moving = np.stack(synth.charge_run(stop, units), axis=1)
+    fixed = np.stack(synth.charge_run(passband_x, units, branches or synth.BRANCHES))
+    moving = np.stack(synth.charge_run(stop, units, branches or synth.BRANCHES), axis=1)
     room = _allowance(fixed[None], moving, SWING_PEAK)
     pick = int(np.argmax(room))
     stop_amplitude = float(room[pick])
 
     x = passband_x + stop_amplitude * stop[pick]
-    v1_peak, v2_peak = (float(value) for value in _peaks(x, units))
+    v1_peak, v2_peak = (float(value) for value in _peaks(x, units, branches))
     bins = [*passband_bins, STOP_BIN]
     case = {
         "comment": NOTE,
@@ -294,7 +337,7 @@ def startup_input(case):
 
 
 # COMMAND LINE
-def write_cases(folder, units):
+def write_cases(folder, units, units3):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -308,6 +351,15 @@ def write_cases(folder, units):
     sweep, sweep_x = sweep_case(units)
     (folder / "sweep.sp").write_text(differential_include("sweep_stimulus", input_points(sweep_x, LATE_INPUT_DELAY)))
     json_file("sweep", sweep)
+
+    tone3, tone3_x = tone3_case(units3)
+    (folder / "tone3.sp").write_text(differential_include("tone3_stimulus", input_points(tone3_x))
+                                     + mode_include(tone3))
+    json_file("tone3", tone3)
+
+    sweep3, sweep3_x = sweep_case(units3, synth.branches3())
+    (folder / "sweep3.sp").write_text(differential_include("sweep3_stimulus", input_points(sweep3_x, LATE_INPUT_DELAY)))
+    json_file("sweep3", sweep3)
 
     include, ratio = ratio_include()
     (folder / "ratio.sp").write_text(include)
@@ -324,7 +376,8 @@ def main(argv=None):
     parser.add_argument("folder", type=pathlib.Path)
     arguments = parser.parse_args(argv)
 
-    tone, sweep, ratio = write_cases(arguments.folder, synth.load()["units"])
+    synthesis = synth.load()
+    tone, sweep, ratio = write_cases(arguments.folder, synthesis["units"], synthesis["third_order"]["units"])
     print(f"tone: x peak {tone['amplitude']:.4f} V differential, {tone['stop_time'] * 1e6:.2f} us")
     print(
         f"sweep: x peak {sweep['x_peak']:.4f} V, v1 peak {sweep['v1_peak'] / 2:.4f} V a side, "

@@ -8,11 +8,15 @@ UNIT_UM = 4.85
 PITCH_X = 80
 PITCH_Y = 160
 
-# Branches in port order, each with its left-plate role
+# Groups in port order, each with its left-plate role. A group whose name ends in 2 or 3
+# holds the units that only the second-order or the third-order mode connects.
 CELLS = {
     "capint1": [("D", "OTA output"), ("C", "source"), ("G", "source")],
-    "capint2": [("B", "OTA output"), ("A", "source"), ("F", "source"),
-                ("I", "source"), ("J", "source")],
+    "capint2": [("B", "OTA output"), ("A", "source"), ("A3", "source"), ("F", "source"),
+                ("F2", "source"), ("I", "source"), ("I2", "source"), ("J", "source"),
+                ("J3", "source")],
+    "capsec": [("Bs", "OTA output"), ("Fs", "source"), ("P", "source"), ("Q0", "source"),
+               ("Q1", "source")],
 }
 
 HEADER = """v {xschem version=3.4.5 file_version=1.2}
@@ -34,23 +38,32 @@ def read_units(path):
     except OSError as error:
         fail(f"cannot read {path}: {error.strerror}")
     try:
-        units = json.loads(text)["units"]
+        synthesis = json.loads(text)
+        units = synthesis["units"]
+        third = synthesis["third_order"]
+        section = {name: third["units"][name] for name in ("Bs", "Fs", "P", "Q0", "Q1")}
+        split = third["mode_units"]
     except json.JSONDecodeError as error:
         fail(f"{path} is not JSON: {error}")
     except (KeyError, TypeError):
-        fail(f"{path} has no \"units\" object")
+        fail(f"{path} lacks the unit counts of both modes")
     if not isinstance(units, dict):
         fail(f"\"units\" in {path} is not an object")
 
+    # INT2's shared units keep the branch's name
+    counts = {**units, **section}
+    for name, groups in split.items():
+        counts[name] = groups["shared"]
+        counts[f"{name}2"] = groups["second"]
+        counts[f"{name}3"] = groups["third"]
+
     needed = [name for branches in CELLS.values() for name, _ in branches]
-    counts = {}
     for name in needed:
-        if name not in units:
+        if name not in counts:
             fail(f"{path} has no unit count for {name}")
-        count = units[name]
-        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
-            fail(f"unit count for {name} in {path} must be a positive integer, not {count!r}")
-        counts[name] = count
+        count = counts[name]
+        if isinstance(count, bool) or not isinstance(count, int) or count < 0:
+            fail(f"unit count for {name} in {path} must be a whole number, not {count!r}")
     return counts
 
 
@@ -63,6 +76,8 @@ def schematic(cell, counts, source):
 
     pin = 0
     for branch, left in CELLS[cell]:
+        if not counts[branch]:
+            continue
         for side in ("p", "n"):
             for plate in ("l", "r"):
                 pin += 1
@@ -71,6 +86,8 @@ def schematic(cell, counts, source):
 
     row = 0
     for branch, left in CELLS[cell]:
+        if not counts[branch]:
+            continue
         for side in ("p", "n"):
             count = counts[branch]
             y = row * PITCH_Y
@@ -94,7 +111,7 @@ def schematic(cell, counts, source):
 
 def main():
     parser = argparse.ArgumentParser(
-        description="Write capint1.sch and capint2.sch from the synthesised unit counts.")
+        description="Write capint1.sch, capint2.sch and capsec.sch from the synthesised unit counts.")
     parser.add_argument("--units", required=True, help="synthesis JSON with a \"units\" object")
     parser.add_argument("--out", default=str(Path(__file__).resolve().parent),
                         help="folder for the schematics (default: beside this script)")
