@@ -16,12 +16,13 @@ phase gives
 
 ::
 
-    feedback v_new + total e(v_new) = feedback v_old + held e(v_old) + charge
+    (feedback + damping) v_new + total e(v_new) = feedback v_old + held e(v_old) + charge
 
 where ``held`` is the capacitance on the node before the phase (D, or B with the
-unswitched I), ``total`` the capacitance while the phase lasts, and ``charge`` the branch
-terms of the polarity table in the architecture note ("Signal path"). Newton's method
-solves it for ``v_new``. An integrating phase then ends short of its settled value by the
+unswitched I), ``total`` the capacitance while the phase lasts, ``damping`` a delay-free
+branch from the stage's own output (only the section's Fs), and ``charge`` the other
+branch terms of the polarity table in the architecture note ("Signal path"). Newton's
+method solves it for ``v_new``. An integrating phase then ends short of its settled value by the
 unsettled fraction of its step:
 
 ::
@@ -31,10 +32,11 @@ unsettled fraction of its step:
 The model evaluates, in this order:
 
 - as phase 1 ends (falling clk edge): the step of I on v2 for the input's change, then INT1
-  integrates ``-G x + C v2a``; J and F sample ``x`` and ``v2a``; the mode controls are then
-  captured and apply from the phase 2 that follows;
-- as phase 2 ends (rising clk edge): INT2 integrates ``-A v1 - F v2a - J x``, and ``out``
-  takes v2.
+  integrates ``-G x + C v2a`` and, in third-order mode, the section integrates; J and F
+  sample ``x`` and ``v2a``; the mode controls are then captured and apply from the phase 2
+  that follows, and ``out3`` takes v3;
+- as phase 2 ends (rising clk edge): INT2 integrates ``-A v1 - F v2a - J x``, Q1 samples
+  ``x``, and ``out`` takes v2.
 
 The mode controls act as in the phase generator. A parked branch moves no charge and
 leaves the node's capacitance.
@@ -45,13 +47,18 @@ leaves the node's capacitance.
    * - Control
      - Effect while applied
    * - en_loop = 0
-     - A, C and F parked
+     - A, C and F parked, and the section's P and Fs
    * - en_sig = 0
-     - G and J parked
+     - G and J parked, and the section's Q0 and Q1
    * - rst = 1
-     - v1 and v2 held at zero
+     - v1, v2 and v3 held at zero
    * - tsel = 1
      - ``test`` carries v1 (0.0 otherwise)
+   * - order3 = 1
+     - INT2 takes A3, F3, I3 and J3, and the section runs (v3 held at zero otherwise)
+
+An open order3 (x or z) reads as second-order mode, so a testbench without the pin keeps
+its normal mode.
 
 The I step settles fully, since its charge stays on the node of an integrator that holds.
 With an ideal OTA the model matches ``synth.charge_run`` and ``synth.h_syn`` to 1e-9
@@ -69,14 +76,20 @@ line, and stops on a missing, repeated, unknown or garbled entry.
    * - Name
      - Meaning
    * - ``A B C D F G I J``
-     - capacitor units
+     - capacitor units in second-order mode
+   * - ``A3 F3 I3 J3``
+     - INT2's units in third-order mode (B, C, D and G do not change)
+   * - ``Bs Fs P Q0 Q1``
+     - section units
    * - ``intK_inverse_gain_N``, N = 0 to 4
-     - ``1 / gain(v) = sum of k_N v^N`` for integrator K, v the differential output in V
+     - ``1 / gain(v) = sum of k_N v^N`` for stage K (3 is the section), v the differential
+       output in V
    * - ``intK_unsettled_0``, ``intK_unsettled_1``
-     - unsettled fraction ``u0 + u1 |step|`` of integrator K, step in V
+     - unsettled fraction ``u0 + u1 |step|`` of stage K, step in V
 
-``make build/model/ideal.params`` writes the synthesised units with an ideal OTA (all other
-entries zero), which the sequencer's testbench uses.
+``make build/model/ideal.params`` writes the synthesised units of both modes with an ideal
+OTA (all other entries zero), which the sequencer's testbench uses. It stops when the
+third-order set moves B, C, D or G, because the model keeps one value of each.
 
 Block simulation and fit
 ------------------------
@@ -137,11 +150,83 @@ The bench prints these figures:
      - agreement (row model_agree) and the two -3 dB frequencies
    * - ``cm_first_mv``
      - output common mode of the transistor record at its first sample, against vcm
+   * - ``thd3_db``, ``f3db3_mhz``
+     - model THD at out3 and the model's third-order -3 dB frequency (see "Third-order
+       mode")
    * - ``spice_cpu_s``
      - CPU time of the two transient runs
 
 The two transient runs (block deck 5.85 us, record 8.25 us) go side by side and took 9 to
 12 minutes of CPU a corner on this host, most of it in ngspice.
+
+Third-order mode
+----------------
+
+With order3 applied, INT2 switches to its third-order units and the section SEC integrates
+in phase 1 on its own feedback Bs. Its charge equation is
+
+::
+
+    (Bs + Fs) v3_new = Bs v3_old + P v2a + Q0 x + Q1 x_late
+
+where ``x_late`` is the input sampled by Q1 as the last phase 2 ended. P takes v2a, the
+output that INT2 holds through phase 1. The section is stage 3 of the gain and settling
+terms and solves its phase with the same Newton step, with Fs as the damping term. With an
+ideal OTA out3 matches ``synth.charge_run`` with the third-order branches and
+``synth.h_syn3`` to 1e-9, and out in second-order mode is unchanged bit for bit.
+
+order3 is captured with the other controls as phase 1 ends, so the section takes no charge
+in the phase 1 of the period in which order3 is first applied. Leaving third-order mode
+returns v3 to zero at once.
+
+The core has no section yet, so the bench fits no terms for it. Its OTA and CMFB are
+INT2's cells and its load is similar, so ``int3_inverse_gain_N`` and ``int3_unsettled_N``
+are copies of INT2's fitted terms. Note that its feedback factor in phase 1 is lower than
+INT2's in phase 2 (31/91 against 31/73), so the copy is likely to understate its
+settling error. At tt the section's terms matter little to the record. With the section's
+inverse gain doubled, ``thd3_db`` moves from -98.2 to -96.7 dB, with it ten times larger
+to -89.3 dB, and with both unsettled terms ten times larger to -97.3 dB.
+
+The bench runs two records with order3 applied, both through the fitted parameter file.
+
+- THD: 4096 samples of 223 cycles at 544.43 kHz after 400 settling samples, scaled to
+  0.8 Vppd at out3 by the synthesised H3(z), the tone and level of thd_model. ``thd3_db``
+  takes harmonics 2 to 9.
+- Corner: 1000 samples after 400 settling samples, with a tone at 100 kHz and eleven tones
+  10 kHz apart from 0.95 to 1.05 MHz, scaled so that v1, v2 and v3 stay within 0.4 V.
+  ``f3db3_mhz`` is taken as for ``f3db_model_mhz``, 3.01 dB under the 100 kHz tone.
+
+The two records add about 2 s of Icarus CPU a corner and no transistor run. With an ideal
+OTA they give -327 dB and 0.99897 MHz (the synthesis gives 0.99899 MHz).
+
+The figures below were made by fitting again the block data of one model bench run a
+corner on the core without the section (``--samples 0``) and running the model records.
+Those runs are not kept. A whole run of the bench at tt on the same core gave the same
+figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - ``thd_db`` of the same fit (dB)
+     - -97.3
+     - -106.4
+     - -90.3
+     - -97.8
+   * - ``thd3_db`` (dB)
+     - -98.2
+     - -105.6
+     - -94.1
+     - -99.6
+   * - ``f3db3_mhz`` (MHz)
+     - 0.9981
+     - 0.9980
+     - 0.9979
+     - 0.9981
 
 Results
 -------

@@ -19,11 +19,11 @@ module parked_run;
   logic clk = 1'b0;
   logic rst = 1'b1;
   real x = 0.0;
-  real out, test;
+  real out, out3, test;
 
   kelbiq_model dut (
-    .clk(clk), .x(x), .en_sig(1'b1), .en_loop(1'b0), .rst(rst), .tsel(1'b1),
-    .out(out), .test(test)
+    .clk(clk), .x(x), .en_sig(1'b1), .en_loop(1'b0), .rst(rst), .tsel(1'b1), .order3(1'b0),
+    .out(out), .out3(out3), .test(test)
   );
 
   initial begin
@@ -62,6 +62,11 @@ endmodule
 @pytest.fixture(scope="module")
 def units():
     return synth.load()["units"]
+
+
+@pytest.fixture(scope="module")
+def units3():
+    return synth.load()["third_order"]["units"]
 
 
 @pytest.fixture(scope="module")
@@ -124,10 +129,10 @@ def block_record(x, units, gains_db):
     return data
 
 
-def fitted_file(folder, units, gains_db):
+def fitted_file(folder, units, units3, gains_db):
     x = model_bench.block_input()
     readings = model_bench.block_readings(block_record(x, units, gains_db), x)
-    parameters, figures = model_bench.fitted_parameters(units, readings)
+    parameters, figures = model_bench.fitted_parameters(units, units3, readings)
     path = folder / "model.params"
     model_bench.write_parameters(path, parameters, "fitted from a synthetic block record")
     return path, figures
@@ -162,10 +167,10 @@ def measured_poles(program, path, folder):
 
 # CASES
 @pytest.mark.parametrize("gains_db", GAINS_DB, ids=["int1_50db", "int1_70db"])
-def test_fit_hands_each_stage_its_own_gain(units, tmp_path, gains_db):
-    path, figures = fitted_file(tmp_path, units, gains_db)
+def test_fit_hands_each_stage_its_own_gain(units, units3, tmp_path, gains_db):
+    path, figures = fitted_file(tmp_path, units, units3, gains_db)
     parameters = model_bench.read_parameters(path)
-    for stage, gain_db in zip(model_bench.STAGES, gains_db):
+    for stage, gain_db in zip(model_bench.FITTED_STAGES, gains_db):
         assert figures[f"a0_int{stage}_db"] == pytest.approx(gain_db, abs=1e-6)
         assert figures[f"amin_int{stage}_db"] == pytest.approx(gain_db, abs=1e-6)
         assert parameters[f"int{stage}_inverse_gain_0"] == pytest.approx(10 ** (-gain_db / 20), rel=1e-6)
@@ -176,8 +181,8 @@ def test_fit_hands_each_stage_its_own_gain(units, tmp_path, gains_db):
 
 
 @pytest.mark.parametrize("gains_db", GAINS_DB, ids=["int1_50db", "int1_70db"])
-def test_each_stage_leaks_through_its_own_gain(units, parked_program, tmp_path, gains_db):
-    path, _ = fitted_file(tmp_path, units, gains_db)
+def test_each_stage_leaks_through_its_own_gain(units, units3, parked_program, tmp_path, gains_db):
+    path, _ = fitted_file(tmp_path, units, units3, gains_db)
     inverse = [10 ** (-gain / 20) for gain in gains_db]
     expected = parked_poles(units, inverse)
     swapped = parked_poles(units, inverse[::-1])
@@ -193,9 +198,19 @@ def test_each_stage_leaks_through_its_own_gain(units, parked_program, tmp_path, 
 
 
 @pytest.mark.parametrize("gains_db", GAINS_DB, ids=["int1_50db", "int1_70db"])
-def test_closed_loop_dc_gain_with_unequal_gains(units, record_program, tmp_path, gains_db):
-    path, _ = fitted_file(tmp_path, units, gains_db)
+def test_closed_loop_dc_gain_with_unequal_gains(units, units3, record_program, tmp_path, gains_db):
+    path, _ = fitted_file(tmp_path, units, units3, gains_db)
     inverse = [10 ** (-gain / 20) for gain in gains_db]
     y = model_bench.run_model(record_program, path, np.full(400, 0.1), tmp_path)
     assert y[-1] == pytest.approx(0.1 * closed_loop_dc(units, inverse), rel=1e-9)
     assert abs(y[-1] - 0.1 * closed_loop_dc(units, inverse[::-1])) > 1e-5
+
+
+def test_section_takes_int2_fitted_terms(units, units3, tmp_path):
+    path, _ = fitted_file(tmp_path, units, units3, GAINS_DB[0])
+    parameters = model_bench.read_parameters(path)
+    assert parameters["int3_inverse_gain_0"] == pytest.approx(10 ** (-GAINS_DB[0][1] / 20), rel=1e-6)
+    for power in range(model_bench.ORDER + 1):
+        assert parameters[f"int3_inverse_gain_{power}"] == parameters[f"int2_inverse_gain_{power}"]
+    for power in range(2):
+        assert parameters[f"int3_unsettled_{power}"] == parameters[f"int2_unsettled_{power}"]
