@@ -47,11 +47,11 @@ leaves the node's capacitance.
    * - Control
      - Effect while applied
    * - en_loop = 0
-     - A, C and F parked, and the section's P and Fs
+     - A, C and F parked, and every branch of the section, so v3 holds
    * - en_sig = 0
-     - G and J parked, and the section's Q0 and Q1
+     - G and J parked
    * - rst = 1
-     - v1, v2 and v3 held at zero
+     - v1 and v2 held at zero
    * - tsel = 1
      - ``test`` carries v1 (0.0 otherwise)
    * - order3 = 1

@@ -181,15 +181,14 @@ module kelbiq_model (
     if (reset_on) begin
       v1 = 0.0;
       v2 = 0.0;
-      v3 = 0.0;
     end else begin
       v2a = transfer(2, v2, B, 0.0, B + I_now, B + I_now, I_now * input_step);
       v1 = integrate(1, v1, D, 0.0, D, D + (sig_on ? G : 0.0) + (loop_on ? C : 0.0),
                      (sig_on ? -G * x : 0.0) + (loop_on ? C * v2a : 0.0));
       if (order3_on)
         v3 = integrate(3, v3, Bs, loop_on ? Fs : 0.0, Bs,
-                       Bs + (loop_on ? Fs + P : 0.0) + (sig_on ? Q0 + Q1 : 0.0),
-                       (loop_on ? P * v2a : 0.0) + (sig_on ? Q0 * x + Q1 * q1_sample : 0.0));
+                       Bs + (loop_on ? Fs + P + Q0 + Q1 : 0.0),
+                       loop_on ? P * v2a + Q0 * x + Q1 * q1_sample : 0.0);
       v2 = v2a;
     end
     j_sample = x;
@@ -207,7 +206,7 @@ module kelbiq_model (
       v1 = 0.0;
       v2 = 0.0;
     end
-    if (reset_on || !order3_on) v3 = 0.0;
+    if (!order3_on) v3 = 0.0;
     out3 = v3;
     test = test_on ? v1 : 0.0;
   end
