@@ -18,15 +18,19 @@ iref vdd iref {iref}
 xstim clk_src in_p in_n vcm_src tmode_src ratio_stimulus
 rclk clk_src clk 50
 rtmode tmode_src tmode 1k
+vorder3 order3_src 0 0
+rorder3 order3_src order3 1k
 rinp in_p inp 500
 rinn in_n inn 500
 
 * LOADS
-* tester probes on the test pins, the next stage on the outputs and the logic pins
+* tester probes on the test pins, the next stage on both outputs and the logic pins
 ctestp testp 0 2p
 ctestn testn 0 2p
 coutp outp 0 0.2p
 coutn outn 0 0.2p
+cout3p out3p 0 0.2p
+cout3n out3n 0 0.2p
 ctlvl tlvl 0 50f
 ctdone tdone 0 50f
 
@@ -40,7 +44,7 @@ ctdone tdone 0 50f
 .ic v(xdut.xcore.sum1p)={vcm} v(xdut.xcore.sum1n)={vcm} v(xdut.xcore.sum2p)={vcm} v(xdut.xcore.sum2n)={vcm}
 .ic v(xdut.xcore.cmc1)={cmc_start} v(xdut.xcore.cmc2)={cmc_start}
 
-xdut inp inn outp outn vcm iref clk tmode testp testn tlvl tdone vdd 0 kelbiq
+xdut inp inn outp outn out3p out3n vcm iref clk tmode order3 testp testn tlvl tdone vdd 0 kelbiq
 
 .control
 set num_threads=1

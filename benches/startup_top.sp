@@ -1,4 +1,4 @@
-KELBIQ top start-up from a 1 us supply ramp with tmode open, clocks and a tone running
+KELBIQ top start-up from a 1 us supply ramp with tmode and order3 open, clocks and a tone running
 .include spice/int1.spice
 .include spice/int2.spice
 .include spice/kelbiq_core.spice
@@ -29,19 +29,24 @@ rinn in_n inn 500
 * LOADS
 coutp outp 0 0.2p
 coutn outn 0 0.2p
+cout3p out3p 0 0.2p
+cout3n out3n 0 0.2p
 ctlvl tlvl 0 50f
 ctdone tdone 0 50f
 
-* OPEN TMODE
-* Only the top's pull-down holds tmode low. An open pin still leaks, so the bench draws
-* 10 nA into it from vdd, the direction that would arm the sequencer.
+* OPEN TMODE AND ORDER3
+* Only the top's pull-downs hold tmode and order3 low. An open pin still leaks, so the
+* bench draws 10 nA into each from vdd, the direction that would arm the sequencer or
+* select third-order mode.
 ileak vdd tmode 10n
+ileak_order3 vdd order3 10n
 
-xdut inp inn outp outn vcm iref clk tmode testp testn tlvl tdone vdd 0 kelbiq
+xdut inp inn outp outn out3p out3n vcm iref clk tmode order3 testp testn tlvl tdone vdd 0 kelbiq
 
 .control
 set num_threads=1
 save v(clk) v(vdd) i(vdd) v(vcm_src) v(inp) v(inn) v(xdut.xcore.v1p) v(xdut.xcore.v1n) v(outp) v(outn) v(tmode)
++ v(order3)
 tran 1n 7.35u uic
 
 * RECORD WINDOW
@@ -51,10 +56,12 @@ meas tran idd_avg avg i(vdd) from=4.05u to=7.25u
 let power_mw = -1e3 * vdd_avg * idd_avg
 print power_mw
 
-* the open tmode once the supply is up
+* the open tmode and order3 once the supply is up
 meas tran tmode_max max v(tmode) from=1u to=7.35u
+meas tran order3_max max v(order3) from=1u to=7.35u
 let tmode_max_mv = 1e3 * tmode_max
-print tmode_max_mv
+let order3_max_mv = 1e3 * order3_max
+print tmode_max_mv order3_max_mv
 
 linearize v(clk) v(vdd) v(vcm_src) v(inp) v(inn) v(xdut.xcore.v1p) v(xdut.xcore.v1n) v(outp) v(outn)
 

@@ -7,7 +7,7 @@ import subprocess
 import sys
 
 TOP = "sequencer"
-PORTS = ("clk", "tmode", "en_sig", "en_loop", "rst", "tsel", "tlvl", "tdone")
+PORTS = ("clk", "tmode", "order3", "en_sig", "en_loop", "rst", "tsel", "mode3", "tlvl", "tdone")
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 PREFIX = "sky130_fd_sc_hd__"
 SCRIPT = pathlib.Path(__file__).with_name("cellnet.tcl")

@@ -6,10 +6,12 @@ module sequencer #(
 ) (
   input  logic clk,
   input  logic tmode,      // weak pull-down on the top
+  input  logic order3,     // weak pull-down on the top
   output logic en_sig,
   output logic en_loop,
   output logic rst,
   output logic tsel,
+  output logic mode3,
   output logic tlvl,       // level the tester must apply
   output logic tdone
 );
@@ -29,6 +31,15 @@ module sequencer #(
   always_ff @(posedge clk or negedge tmode)
     if (!tmode) {armed, armed_meta} <= 2'b00;
     else        {armed, armed_meta} <= {armed_meta, 1'b1};
+
+  // ORDER RETIMING
+  // order3 is a board pin with no relation to clk. Two stages make mode3 move only just
+  // after a rising edge, so the phase generator never captures it mid-change. tmode leaves
+  // them alone, because the filter's order does not depend on the test mode.
+  logic order3_meta;
+
+  always_ff @(posedge clk)
+    {mode3, order3_meta} <= {order3_meta, order3};
 
   // NEXT STATE
   // The state register stays binary, because a one-hot recoding by synthesis would drop

@@ -41,8 +41,8 @@ module sequencer_power_up #(
   localparam int SEQUENCE_CYCLES = 40;
 
   // Pins are unknown until the supply is up, as on a tester before power is applied.
-  logic clk, tmode;
-  logic en_sig, en_loop, rst, tsel, tlvl, tdone;
+  logic clk, tmode, order3;
+  logic en_sig, en_loop, rst, tsel, mode3, tlvl, tdone;
 
   sequencer dut (.*);
 
@@ -50,18 +50,24 @@ module sequencer_power_up #(
   assign outputs = {en_sig, en_loop, rst, tsel, tlvl, tdone};
 
   // SAMPLING
+  // mode3 has no reset and is sampled from the second rising edge after the supply is up,
+  // when its two stages have taken the held order3.
   bit sampling = 1'b0;
   int samples = 0;
+  int rising_edges = 0;
+
+  always @(posedge clk) rising_edges++;
 
   task automatic sample(input string where);
     int count;
     count = 0;
     for (int index = 0; index < 6; index++)
       if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1) count++;
+    if (rising_edges >= 2 && mode3 !== 1'b0) count++;
     samples++;
     if (count > 0)
-      $display("UNKNOWN at %t (%s), tmode %b at power-up: en_sig en_loop rst tsel tlvl tdone are %b",
-               $realtime, where, TMODE_AT_POWER_UP, outputs);
+      $display("UNKNOWN at %t (%s), tmode %b at power-up: en_sig en_loop rst tsel tlvl tdone are %b, mode3 %b",
+               $realtime, where, TMODE_AT_POWER_UP, outputs, mode3);
     unknowns += count;
   endtask
 
@@ -101,6 +107,7 @@ module sequencer_power_up #(
     #(SUPPLY_UP);
     clk = 1'b0;
     tmode = TMODE_AT_POWER_UP;
+    order3 = 1'b0;
     if (TMODE_AT_POWER_UP) begin
       normal_cycles(10);
       #(NORMAL_PERIOD / 4) tmode = 1'b0;

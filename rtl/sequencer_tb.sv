@@ -33,15 +33,15 @@ module sequencer_tb;
   localparam logic [5:0] DONE = 6'b000111;
 
   logic clk = 1'b0;
-  logic tmode;
-  logic en_sig, en_loop, rst, tsel, tlvl, tdone;
+  logic tmode, order3;
+  logic en_sig, en_loop, rst, tsel, mode3, tlvl, tdone;
   real x = 0.0;
-  real out, test;
+  real out, out3, test;
 
   sequencer dut (.*);
 
   kelbiq_model filter (
-    .clk, .x, .en_sig, .en_loop, .rst, .tsel, .out, .test
+    .clk, .x, .en_sig, .en_loop, .rst, .tsel, .order3(mode3), .out, .out3, .test
   );
 
   logic [5:0] outputs;
@@ -127,6 +127,37 @@ module sequencer_tb;
       end else if (clk !== 1'b1 || $realtime - last_rise > MOVE_WINDOW)
         fail($sformatf("mode lines moved to %b with clk %b, %.3f ns after the last rising edge",
                        mode_lines, clk, $realtime - last_rise));
+    end
+
+  // ORDER3 RETIMING
+  // mode3 must take each new order3 level at the second rising edge after the change, and
+  // only just after a rising edge, whatever tmode does.
+  int order3_edges = -1;     // rising edges since order3 changed, -1 once mode3 has followed
+  int order3_moves = 0;
+
+  always @(order3) order3_edges = 0;
+
+  always @(posedge clk)
+    if (order3_edges >= 0) order3_edges++;
+
+  always @(mode3)
+    if (checking) begin
+      order3_moves++;
+      if (clk !== 1'b1 || $realtime - last_rise > MOVE_WINDOW)
+        fail($sformatf("mode3 moved to %b with clk %b, %.3f ns after the last rising edge",
+                       mode3, clk, $realtime - last_rise));
+      if (mode3 !== order3 || order3_edges != 2)
+        fail($sformatf("mode3 moved to %b %0d rising edges after order3 went to %b",
+                       mode3, order3_edges, order3));
+      order3_edges = -1;
+    end
+
+  always @(posedge clk)
+    if (checking && order3_edges > 2) begin
+      #1;
+      if (mode3 !== order3)
+        fail($sformatf("mode3 is %b %0d rising edges after order3 went to %b",
+                       mode3, order3_edges, order3));
     end
 
   // TESTER
@@ -321,12 +352,55 @@ module sequencer_tb;
       end
   endtask
 
+  // ORDER3 AT EVERY OFFSET
+  // order3 changes at offsets spread over the normal clock period, just after the falling
+  // edge among them, and stays for three periods each time. tmode rises and falls in
+  // between with order3 high, which must leave mode3 alone.
+  real order3_offsets [12] = '{0.5, 1.0, 3.0, 10.0, 25.0, 49.5, 50.1, 50.3, 50.6, 51.0, 75.0, 99.5};
+
+  // One normal cycle with order3 set to a level at a given time after the rising edge.
+  task automatic order3_cycle(input real at, input logic level);
+    clk = 1'b1;
+    if (at < NORMAL_PERIOD / 2) begin
+      #(at) order3 = level;
+      #(NORMAL_PERIOD / 2 - at) clk = 1'b0;
+      #(NORMAL_PERIOD / 2);
+    end else begin
+      #(NORMAL_PERIOD / 2) clk = 1'b0;
+      #(at - NORMAL_PERIOD / 2) order3 = level;
+      #(NORMAL_PERIOD - at);
+    end
+  endtask
+
+  task automatic normal_cycles(input int count);
+    repeat (count) order3_cycle(NORMAL_PERIOD / 4, order3);
+  endtask
+
+  task automatic order3_runs;
+    foreach (order3_offsets[index])
+      for (int level = 1; level >= 0; level--) begin
+        order3_cycle(order3_offsets[index], level[0]);
+        normal_cycles(3);
+        if (mode3 !== level[0]) fail($sformatf("mode3 is %b four edges after order3 went to %b", mode3, level[0]));
+      end
+
+    order3_cycle(NORMAL_PERIOD / 4, 1'b1);
+    normal_cycles(3);
+    raise_tmode;
+    cycles(RETIME_EDGES + 2);
+    drop_tmode(MODE_DELAY);
+    cycles(3);
+    if (mode3 !== 1'b1) fail("mode3 fell while tmode rose and fell with order3 high");
+    order3_cycle(NORMAL_PERIOD / 4, 1'b0);
+    normal_cycles(3);
+  endtask
+
   // RUN
   initial begin
     $timeformat(-9, 3, " ns", 0);
 
-    // tmode is unknown until the supply is up, then held low
-    #1 tmode = 1'b0;
+    // tmode and order3 are unknown until the supply is up, then held low
+    #1 {tmode, order3} = 2'b00;
     #(NORMAL_PERIOD - 1);
     checking = 1'b1;
 
@@ -335,7 +409,9 @@ module sequencer_tb;
     abort_runs;
     stopped_drop_runs;
     unused_state_runs;
+    order3_runs;
     $display("%0d mode line moves checked", mode_moves);
+    $display("%0d mode3 moves checked", order3_moves);
     $display("failures = %0d", failures);
     $finish;
   end

@@ -64,17 +64,18 @@ def test_benches_hold_the_top_with_its_sequencer(bench):
     [top] = instances(text, "kelbiq")
     assert ".include build/sequencer/sequencer.spice" in text
     assert not instances(text, "kelbiq_core")
-    pins = "inp inn outp outn vcm iref clk tmode testp testn tlvl tdone vdd vss".split()
+    pins = "inp inn outp outn out3p out3n vcm iref clk tmode order3 testp testn tlvl tdone vdd vss".split()
     assert len(top) == len(pins) + 2
 
 
-def test_startup_leaves_tmode_open():
-    # nothing but the top and a leakage towards vdd reaches tmode
+@pytest.mark.parametrize("pin, leak", [("tmode", "ileak"), ("order3", "ileak_order3")])
+def test_startup_leaves_the_mode_pins_open(pin, leak):
+    # nothing but the top and a leakage towards vdd reaches the pin
     netlist = deck("startup_top").split(".control")[0].splitlines()[1:]
     devices = [line.split() for line in netlist if line[:1].isalpha()]
-    touching = [fields for fields in devices if "tmode" in fields[1:-1]]
-    assert [fields[0] for fields in touching] == ["ileak", "xdut"]
-    assert touching[0][1:] == ["vdd", "tmode", "10n"]
+    touching = [fields for fields in devices if pin in fields[1:-1]]
+    assert [fields[0] for fields in touching] == [leak, "xdut"]
+    assert touching[0][1:] == ["vdd", pin, "10n"]
 
 
 def test_core_startup_ties_the_modes_to_normal_mode():
@@ -100,23 +101,28 @@ def test_noise_deck_keeps_the_default_solver():
     assert "klu" not in deck("noise").lower()
 
 
-def test_ratio_drives_tmode_through_a_resistance():
+def test_ratio_drives_tmode_and_order3_through_a_resistance():
     text = deck("ratio")
     assert re.search(r"^rtmode tmode_src tmode \S+$", text, re.MULTILINE)
+    assert re.search(r"^rorder3 order3_src order3 \S+$", text, re.MULTILINE)
+    assert re.search(r"^vorder3 order3_src 0 0$", text, re.MULTILINE)
     [stimulus] = instances(text, "ratio_stimulus")
     assert "tmode_src" in stimulus
 
 
-def test_top_pull_down_and_loads():
+def test_top_pull_downs_and_loads():
     text = (ROOT / "spice" / "kelbiq.spice").read_text()
-    [pull_down] = [line.split() for line in text.splitlines() if line.startswith("xmpd")]
-    assert pull_down[1:5] == ["tmode", "vdd", "vss", "vss"]
-    assert pull_down[5] == "sky130_fd_pr__nfet_01v8"
-    settings = dict(field.split("=") for field in pull_down[6:])
-    assert float(settings["L"]) >= 10 * float(settings["W"])
-    assert {"ad", "as", "pd", "ps"} <= set(settings)
-    for net, load in [("tmode", "20f"), ("tlvl", "20f"), ("tdone", "20f"), ("en_sig", "100f"),
-                      ("en_loop", "100f"), ("rst", "100f"), ("tsel", "100f")]:
+    pull_downs = [line.split() for line in text.splitlines() if line.startswith("xmpd")]
+    assert sorted(fields[1] for fields in pull_downs) == ["order3", "tmode"]
+    for pull_down in pull_downs:
+        assert pull_down[2:5] == ["vdd", "vss", "vss"]
+        assert pull_down[5] == "sky130_fd_pr__nfet_01v8"
+        settings = dict(field.split("=") for field in pull_down[6:])
+        assert float(settings["L"]) >= 10 * float(settings["W"])
+        assert {"ad", "as", "pd", "ps"} <= set(settings)
+    for net, load in [("tmode", "20f"), ("order3", "20f"), ("tlvl", "20f"), ("tdone", "20f"),
+                      ("en_sig", "100f"), ("en_loop", "100f"), ("rst", "100f"), ("tsel", "100f"),
+                      ("mode3", "100f")]:
         assert re.search(rf"^cw_{net} {net} vss {load}$", text, re.MULTILINE), net
 
 

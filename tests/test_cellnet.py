@@ -29,17 +29,22 @@ PINS = {
 }
 
 
+INPUTS = ("clk", "tmode", "order3")
+BIT = {name: 2 + index for index, name in enumerate(cellnet.PORTS)}
+OUTPUTS = [name for name in cellnet.PORTS if name not in INPUTS]
+
+
 def design():
     """A sequencer of three cells: a tie, a flop on clk and tmode, and inverters to the outputs."""
-    ports = {name: {"direction": "input" if name in ("clk", "tmode") else "output", "bits": [2 + index]}
-             for index, name in enumerate(cellnet.PORTS)}
+    ports = {name: {"direction": "input" if name in INPUTS else "output", "bits": [BIT[name]]}
+             for name in cellnet.PORTS}
     cells = {
         "$tie": {"type": "sky130_fd_sc_hd__conb_1", "connections": {"HI": [20]}},
         "$flop": {"type": "sky130_fd_sc_hd__dfrtp_1",
                   "connections": {"CLK": [2], "D": [20], "RESET_B": [3], "Q": [21]}},
     }
-    for bit in range(4, 10):
-        cells[f"$inv{bit}"] = {"type": "sky130_fd_sc_hd__inv_1", "connections": {"A": [21], "Y": [bit]}}
+    for name in OUTPUTS:
+        cells[f"$inv{BIT[name]}"] = {"type": "sky130_fd_sc_hd__inv_1", "connections": {"A": [21], "Y": [BIT[name]]}}
     modules = {cellnet.TOP: {"ports": ports, "cells": cells,
                              "netnames": {"armed": {"hide_name": 0, "bits": [21]}}}}
     for kind, pins in PINS.items():
@@ -56,12 +61,12 @@ def lines_of(text, start):
 def test_netlist_from_json():
     cells = cellnet.read_netlist(design())
     by_type = {cell["type"]: cell for cell in cells}
-    assert len(cells) == 8
+    assert len(cells) == 2 + len(OUTPUTS)
     assert by_type["sky130_fd_sc_hd__dfrtp_1"]["pins"] == {"CLK": "clk", "D": "n20", "RESET_B": "tmode", "Q": "armed"}
     conb = by_type["sky130_fd_sc_hd__conb_1"]["pins"]
     assert conb["HI"] == "n20" and conb["LO"].startswith("open_")
     outputs = sorted(cell["pins"]["Y"] for cell in cells if cell["type"].endswith("inv_1"))
-    assert outputs == sorted(cellnet.PORTS[2:])
+    assert outputs == sorted(OUTPUTS)
 
 
 def test_spice_follows_the_kit_pin_order():
@@ -101,12 +106,12 @@ def broken(change):
 @pytest.mark.parametrize("change, message", [
     (lambda m: m["sequencer"]["cells"]["$flop"]["connections"].update(D=["1"]), "constant 1"),
     (lambda m: m["sequencer"]["cells"]["$flop"]["connections"].pop("RESET_B"), "input RESET_B"),
-    (lambda m: m["sequencer"]["cells"].pop("$inv9"), "no cell drives output tdone"),
-    (lambda m: m["sequencer"]["cells"]["$inv8"]["connections"].update(Y=[9]), "driven by"),
-    (lambda m: m["sequencer"]["ports"]["tdone"].update(bits=[8]), "are the same net"),
+    (lambda m: m["sequencer"]["cells"].pop(f"$inv{BIT['tdone']}"), "no cell drives output tdone"),
+    (lambda m: m["sequencer"]["cells"][f"$inv{BIT['tsel']}"]["connections"].update(Y=[BIT["tdone"]]), "driven by"),
+    (lambda m: m["sequencer"]["ports"]["tdone"].update(bits=[BIT["tsel"]]), "are the same net"),
     (lambda m: m["sequencer"]["ports"]["tdone"].update(bits=["0"]), "tdone is tied"),
     (lambda m: m["sequencer"]["ports"].pop("tsel"), "has ports"),
-    (lambda m: m["sequencer"]["cells"]["$inv4"].update(type="inv"), "not a sky130_fd_sc_hd"),
+    (lambda m: m["sequencer"]["cells"][f"$inv{BIT['en_sig']}"].update(type="inv"), "not a sky130_fd_sc_hd"),
     (lambda m: m.pop("sky130_fd_sc_hd__inv_1"), "no pin list"),
     (lambda m: m.pop("sequencer"), "no module sequencer"),
 ])

@@ -5,6 +5,7 @@ from pathlib import Path
 
 PORTS = [
     ("clk", "in"), ("en_sig", "in"), ("en_loop", "in"), ("rst", "in"), ("tsel", "in"),
+    ("order3", "in"),
     ("p1", "out"), ("p1_b", "out"), ("p2", "out"), ("p2_b", "out"),
     ("sig_in1", "out"), ("sig_in1_b", "out"), ("sig_lcm2", "out"), ("sig_lcm2_b", "out"),
     ("sig_rcm1e", "out"), ("sig_rcm1e_b", "out"), ("sig_rcm2e", "out"), ("sig_rcm2e_b", "out"),
@@ -15,6 +16,7 @@ PORTS = [
     ("loop_rcm2e_b", "out"), ("loop_sum1e", "out"), ("loop_sum1e_b", "out"),
     ("loop_sum2e", "out"), ("loop_sum2e_b", "out"),
     ("rst_q", "out"), ("rst_q_b", "out"), ("tsel_q", "out"), ("tsel_q_b", "out"),
+    ("m3", "out"), ("m3_b", "out"), ("sec_in1", "out"), ("sec_in1_b", "out"),
     ("vdd", "inout"), ("vss", "inout"),
 ]
 
@@ -27,10 +29,12 @@ OUTPUTS = [
     ("loop", "lcm1", "ph1", "and"), ("loop", "lcm2", "ph2", "and"),
     ("loop", "rcm1e", "ph1e", "or"), ("loop", "rcm2e", "ph2e", "or"),
     ("loop", "sum1e", "ph1e", "and"), ("loop", "sum2e", "ph2e", "and"),
+    ("sec", "in1", "ph1", "and"),
 ]
 
 # SIZES (W in um as (NMOS, PMOS), L = 0.15 um unless given)
 DRIVER = (3.0, 7.0)
+MODE_DRIVER = (3.0, 7.0)
 COMPLEMENT = (4.5, 10.5)
 GATE_NAND = (6.0, 7.0)
 GATE_NOR = (4.0, 14.0)
@@ -208,7 +212,8 @@ def build():
                "ignore it until phase 1 ends. Latch l2 copies l1 in phase 2 and feeds the "
                "phase-1 AND and phase-2 OR gates, which ignore it until phase 2 ends. No "
                "output moves except on a phase edge, and a mode change first shows in the gap "
-               "before phase 2. Latch g passes rst and tsel in that same gap. Each OR gate "
+               "before phase 2. Latch g passes rst, tsel and order3 in that same gap, and order3 "
+               "reaches the sec_in1 gate through its own l2 latch as the enables do. Each OR gate "
                "takes its enable two stages after the latch, because its rail inverse falls "
                "one stage after the latch opens.", -40, sheet.row * 260 - 150, columns=100)
     sheet.row += 1
@@ -228,10 +233,20 @@ def build():
         driver(sheet, applied, f"{mode}_q_b")
         driver(sheet, f"{mode}_q_b", f"{mode}_q")
 
+    captured = latch(sheet, "order3_l1", "order3", "ph1e", "ph1e_b",
+                     "one latch input and a buffer", size=LOGIC_INV)
+    applied = latch(sheet, "order3_g", captured, "req2", "req2_b", "one mode driver")
+    for node, out in ((applied, "m3_b"), ("m3_b", "m3")):
+        inv(sheet, f"mode driver, {widths(MODE_DRIVER)} so that m3 settles early in the gap, "
+            f"with 0.3 ns edges into 150 fF of switch gates and wire", node, out, MODE_DRIVER)
+    inv(sheet, "mode buffer, minimum, for one latch input", captured, "sec_en_l1", LOGIC_INV)
+    latch(sheet, "order3_l2", "sec_en_l1", "ph2e", "ph2e_b", "one output gate",
+          "sec_park_l2")
+
     sheet.new_row("PHASE OUTPUTS")
     sheet.text("Each phase and gated line comes straight from its gate and its complement "
                "from one inverter, so the NMOS of each of their transmission gates switches "
-               "first. The other order moved the tone's THD by about 10 dB. rst_q and tsel_q "
+               "first. The other order moved the tone's THD by about 10 dB. rst_q, tsel_q and m3 "
                "come from a driver and an inverter with the complement first.", -40,
                sheet.row * 260 - 150, columns=100)
     sheet.row += 1

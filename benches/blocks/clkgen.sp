@@ -36,13 +36,22 @@ ren_loop en_loop_source en_loop 500
 rrst rst_source rst 500
 rtsel tsel_source tsel 500
 
-xdut clk en_sig en_loop rst tsel p1 p1_b p2 p2_b
+* ORDER3
+* order3 falls in the middle of phase 1 at 230 ns and of phase 2 at 580 ns, and rises
+* order3_lag after the falling clock edges at 355 and 855 ns, inside the capture window.
+.param order3_lag=0.3n
+vorder3 order3_source 0 pwl(0 {vdd} 229.85n {vdd} 230.15n 0
++ {355n + order3_lag} 0 {355.3n + order3_lag} {vdd} 579.85n {vdd} 580.15n 0
++ {855n + order3_lag} 0 {855.3n + order3_lag} {vdd})
+rorder3 order3_source order3 500
+
+xdut clk en_sig en_loop rst tsel order3 p1 p1_b p2 p2_b
 + sig_in1 sig_in1_b sig_lcm2 sig_lcm2_b sig_rcm1e sig_rcm1e_b sig_rcm2e sig_rcm2e_b
 + sig_sum1e sig_sum1e_b sig_sum2e sig_sum2e_b
 + loop_in1 loop_in1_b loop_in2 loop_in2_b loop_lcm1 loop_lcm1_b loop_lcm2 loop_lcm2_b
 + loop_rcm1e loop_rcm1e_b loop_rcm2e loop_rcm2e_b loop_sum1e loop_sum1e_b
 + loop_sum2e loop_sum2e_b
-+ rst_q rst_q_b tsel_q tsel_q_b
++ rst_q rst_q_b tsel_q tsel_q_b m3 m3_b sec_in1 sec_in1_b
 + vdd_dut 0 clkgen
 
 * SWITCH LOADS, BOTH HALVES
@@ -92,6 +101,8 @@ xrst_q_3 vcm vcm rst_q rst_q_b vdd 0 tg_sig
 xrst_q_4 vcm vcm rst_q rst_q_b vdd 0 tg_sig
 xtsel_q_1 vcm vcm tsel_q tsel_q_b vdd 0 tg_sig
 xtsel_q_2 vcm vcm tsel_q tsel_q_b vdd 0 tg_sig
+xsec_in1_1 vcm vcm sec_in1 sec_in1_b vdd 0 tg_sig
+xsec_in1_2 vcm vcm sec_in1 sec_in1_b vdd 0 tg_sig
 
 * CMFB SWITCH GATES
 * One device stands for the eight small switches of each CMFB cell (1 um NMOS, 2 um PMOS).
@@ -141,6 +152,13 @@ cw_rst_q rst_q 0 100f
 cw_rst_q_b rst_q_b 0 100f
 cw_tsel_q tsel_q 0 100f
 cw_tsel_q_b tsel_q_b 0 100f
+cw_sec_in1 sec_in1 0 100f
+cw_sec_in1_b sec_in1_b 0 100f
+
+* MODE LINE LOADS
+* the budget for about 24 static switch gates and their wire
+cw_m3 m3 0 150f
+cw_m3_b m3_b 0 150f
 
 .control
 set num_threads=1
@@ -150,22 +168,24 @@ save clk i(vdut) p1 p1_b p2 p2_b sig_in1 sig_in1_b sig_lcm2 sig_lcm2_b sig_rcm1e
 + sig_rcm2e sig_rcm2e_b sig_sum1e sig_sum1e_b sig_sum2e sig_sum2e_b loop_in1 loop_in1_b
 + loop_in2 loop_in2_b loop_lcm1 loop_lcm1_b loop_lcm2 loop_lcm2_b loop_rcm1e loop_rcm1e_b
 + loop_rcm2e loop_rcm2e_b loop_sum1e loop_sum1e_b loop_sum2e loop_sum2e_b
-+ rst_q rst_q_b tsel_q tsel_q_b
++ rst_q rst_q_b tsel_q tsel_q_b order3 m3 m3_b sec_in1 sec_in1_b
 tran 20p 1112n 0 50p
 
 * LINES
 let supply = @vdut[dc]
 let half = supply / 2
-* Lines 1 to 4 are late phase 1, 5 to 8 early phase 1, 9 to 12 late phase 2, 13 to 16 early
+* Lines 1 to 5 are late phase 1, 6 to 9 early phase 1, 10 to 13 late phase 2, 14 to 17 early
 * phase 2. Each line and its complement drive one gate pair.
-set lines = ( p1 sig_in1 loop_in1 loop_lcm1 sig_rcm1e sig_sum1e loop_rcm1e loop_sum1e
+set lines = ( p1 sig_in1 loop_in1 loop_lcm1 sec_in1 sig_rcm1e sig_sum1e loop_rcm1e loop_sum1e
 + p2 sig_lcm2 loop_in2 loop_lcm2 sig_rcm2e sig_sum2e loop_rcm2e loop_sum2e )
-set complements = ( p1_b sig_in1_b loop_in1_b loop_lcm1_b sig_rcm1e_b sig_sum1e_b loop_rcm1e_b
-+ loop_sum1e_b p2_b sig_lcm2_b loop_in2_b loop_lcm2_b sig_rcm2e_b sig_sum2e_b loop_rcm2e_b
-+ loop_sum2e_b )
+set complements = ( p1_b sig_in1_b loop_in1_b loop_lcm1_b sec_in1_b sig_rcm1e_b sig_sum1e_b
++ loop_rcm1e_b loop_sum1e_b p2_b sig_lcm2_b loop_in2_b loop_lcm2_b sig_rcm2e_b sig_sum2e_b
++ loop_rcm2e_b loop_sum2e_b )
 set others = ( rst_q rst_q_b tsel_q tsel_q_b )
+set modes = ( m3 m3_b )
 
 * TIMING IN TWO ALL-ENABLED CYCLES
+* order3 is high in both, so sec_in1 is timed with the other lines.
 * A gate pair conducts from the earlier to the later of its two lines' crossings of vdd/2.
 * Each cycle is read at phase 1 start, phase 2 start and the next phase 1 start.
 let nonoverlap = 1
@@ -190,14 +210,14 @@ foreach cycle 100 1000
   let early_off_min = vector(2) + 1
   let early_off_max = vector(2) * 0 - 1
   let k = 1
-  while k <= 16
+  while k <= 17
     meas tran true_a when v($lines[$&k])=$&half cross=1 td=$&start1
     meas tran true_b when v($lines[$&k])=$&half cross=1 td=$&start2
     meas tran true_c when v($lines[$&k])=$&half cross=1 td=$&start3
     meas tran comp_a when v($complements[$&k])=$&half cross=1 td=$&start1
     meas tran comp_b when v($complements[$&k])=$&half cross=1 td=$&start2
     meas tran comp_c when v($complements[$&k])=$&half cross=1 td=$&start3
-    if k <= 8
+    if k <= 9
       let phase = 0
       let pair_on = true_a
       if comp_a < pair_on
@@ -244,12 +264,12 @@ foreach cycle 100 1000
       let phase_width = comp_width
     end
     let early = 0
-    if k > 4
-      if k <= 8
+    if k > 5
+      if k <= 9
         let early = 1
       end
     end
-    if k > 12
+    if k > 13
       let early = 1
     end
     if early > 0
@@ -395,6 +415,160 @@ if mode_changes ne 16
   let before_p2 = -1
 end
 
+* ORDER3 MODE LINES
+* m3 and m3_b may cross vdd/2 only after phase 1 ends and before phase 2 starts, and
+* must stay flat from there to the next cycle's gap. Their level in phase 2 is checked
+* against order3 wherever the capture is not in doubt (2 below: the edge came inside the
+* capture window, so either cycle may take it).
+compose m3_expected values 1 0 2 1 1 0 0 2 1 1
+let m3_edge = -1
+foreach line $modes
+  meas tran edge_rise trig v($line) val=$&low rise=1 td=200n targ v($line) val=$&high rise=1 td=200n
+  meas tran edge_fall trig v($line) val=$&high fall=1 td=200n targ v($line) val=$&low fall=1 td=200n
+  if edge_rise > m3_edge
+    let m3_edge = edge_rise
+  end
+  if edge_fall > m3_edge
+    let m3_edge = edge_fall
+  end
+end
+let m3_changes = 0
+let m3_outside = 0
+let m3_wrong = 0
+let m3_after_p1 = 1
+let m3_before_p2 = 1
+let m3_high = vector(11) * 0
+meas tran m3_first find v(m3) at=65n
+let m3_high[0] = m3_first gt half
+let index = 0
+foreach cycle 105 205 305 405 505 605 705 805 905 1005
+  let begin = $cycle * 1n + 45n
+  let finish = $cycle * 1n + 60n
+  let next_gap = begin + 100n
+  if next_gap > 1110n
+    let next_gap = 1110n
+  end
+  meas tran p1_fall when v(p1)=$&half fall=1 td=$&begin
+  meas tran p1_b_rise when v(p1_b)=$&half rise=1 td=$&begin
+  meas tran p2_rise when v(p2)=$&half rise=1 td=$&begin
+  meas tran p2_b_fall when v(p2_b)=$&half fall=1 td=$&begin
+  let p1_off = p1_fall
+  if p1_b_rise > p1_off
+    let p1_off = p1_b_rise
+  end
+  let p2_on = p2_rise
+  if p2_b_fall < p2_on
+    let p2_on = p2_b_fall
+  end
+  foreach line $modes
+    meas tran level_before find v($line) at=$&begin
+    meas tran level_after find v($line) at=$&finish
+    if abs(level_after - level_before) > half
+      meas tran change when v($line)=$&half cross=1 td=$&begin
+      let m3_changes = m3_changes + 1
+      if change - p1_off < m3_after_p1
+        let m3_after_p1 = change - p1_off
+      end
+      if p2_on - change < m3_before_p2
+        let m3_before_p2 = p2_on - change
+      end
+    end
+    meas tran swing_high max v($line) from=$&finish to=$&next_gap
+    meas tran swing_low min v($line) from=$&finish to=$&next_gap
+    if swing_high - swing_low > 0.1 * supply
+      let m3_outside = m3_outside + 1
+      echo "$line moves between $&finish and $&next_gap s"
+    end
+  end
+  meas tran m3_level find v(m3) at=$&finish
+  meas tran m3_b_level find v(m3_b) at=$&finish
+  let slot = index + 1
+  let m3_high[slot] = m3_level gt half
+  if (m3_b_level gt half) eq (m3_level gt half)
+    let m3_wrong = m3_wrong + 1
+    echo "m3 and m3_b agree at $&finish s"
+  end
+  if m3_expected[index] lt 2
+    if (m3_level gt half) ne m3_expected[index]
+      let m3_wrong = m3_wrong + 1
+      echo "wrong level on m3 at $&finish s"
+    end
+  else
+    echo "order3 edge in the capture window: m3 at $&m3_level V at $&finish s"
+  end
+  let index = index + 1
+end
+
+* SEC_IN1 PULSES
+* Every phase 1 holds either a whole pulse, as wide as p1's within 1 ns and reaching 90 %
+* of vdd, or none below 10 % of vdd. A pulse is due exactly where m3 was high in the phase
+* 2 before.
+let sec_pulses = 0
+let sec_runts = 0
+let sec_wrong = 0
+let sec_width_error = 0
+let index = 0
+foreach cycle 105 205 305 405 505 605 705 805 905 1005
+  let begin = $cycle * 1n
+  let finish = begin + 100n
+  if finish > 1110n
+    let finish = 1110n
+  end
+  meas tran sec_peak max v(sec_in1) from=$&begin to=$&finish
+  meas tran sec_b_low min v(sec_in1_b) from=$&begin to=$&finish
+  let present = 0
+  if sec_peak > 0.9 * supply
+    let present = 1
+    meas tran sec_rise when v(sec_in1)=$&half rise=1 td=$&begin
+    meas tran sec_fall when v(sec_in1)=$&half fall=1 td=$&begin
+    meas tran p1_rise when v(p1)=$&half rise=1 td=$&begin
+    meas tran p1_fall when v(p1)=$&half fall=1 td=$&begin
+    let width_error = abs((sec_fall - sec_rise) - (p1_fall - p1_rise))
+    if width_error > sec_width_error
+      let sec_width_error = width_error
+    end
+    if width_error > 1n
+      let sec_runts = sec_runts + 1
+      echo "sec_in1 pulse of the wrong width after $&begin s"
+    else
+      let sec_pulses = sec_pulses + 1
+    end
+    if sec_b_low > 0.1 * supply
+      let sec_runts = sec_runts + 1
+      echo "sec_in1_b does not follow after $&begin s"
+    end
+  else
+    if sec_peak > 0.1 * supply
+      let sec_runts = sec_runts + 1
+      echo "sec_in1 runt after $&begin s"
+    end
+    if sec_b_low < 0.9 * supply
+      let sec_runts = sec_runts + 1
+      echo "sec_in1_b runt after $&begin s"
+    end
+  end
+  if present ne m3_high[index]
+    let sec_wrong = sec_wrong + 1
+    echo "sec_in1 pulse $&present after $&begin s against m3 high in the phase 2 before"
+  end
+  let index = index + 1
+end
+
+* QUIET LINES
+* No line may move in the 10 ns after order3 changes in the middle of a phase.
+let quiet_move = 0
+foreach moment 230n 580n
+  let from_time = $moment - 1n
+  let to_time = $moment + 10n
+  foreach line $lines $complements $others $modes
+    meas tran swing_high max v($line) from=$&from_time to=$&to_time
+    meas tran swing_low min v($line) from=$&from_time to=$&to_time
+    if swing_high - swing_low > quiet_move
+      let quiet_move = swing_high - swing_low
+    end
+  end
+end
+
 * SUPPLY CURRENT OVER ONE ENABLED CYCLE
 meas tran supply_current avg i(vdut) from=105n to=205n
 
@@ -407,7 +581,7 @@ let last = length(time) - 1
 let glitches = 0
 foreach fraction 0.25 0.5 0.75
   let level = $fraction * supply
-  foreach line $lines $complements $others
+  foreach line $lines $complements $others $modes
     let above = v($line) gt level
     let part = above[first,last]
     let points = length(part)
@@ -452,5 +626,21 @@ echo "wrong_phase = $&wrong_phase of $&checks"
 echo "mode_changes = $&mode_changes"
 echo "mode_after_p1_ns = $&mode_after_p1_ns"
 echo "mode_before_p2_ns = $&mode_before_p2_ns"
+let m3_edge_ns = m3_edge * 1e9
+let m3_after_p1_ns = m3_after_p1 * 1e9
+let m3_before_p2_ns = m3_before_p2 * 1e9
+let sec_width_error_ns = sec_width_error * 1e9
+let quiet_move_mv = quiet_move * 1e3
+echo "m3_changes = $&m3_changes"
+echo "m3_after_p1_ns = $&m3_after_p1_ns"
+echo "m3_before_p2_ns = $&m3_before_p2_ns"
+echo "m3_edge_ns = $&m3_edge_ns"
+echo "m3_outside = $&m3_outside"
+echo "m3_wrong = $&m3_wrong"
+echo "sec_pulses = $&sec_pulses"
+echo "sec_runts = $&sec_runts"
+echo "sec_wrong = $&sec_wrong"
+echo "sec_width_error_ns = $&sec_width_error_ns"
+echo "quiet_move_mv = $&quiet_move_mv"
 .endc
 .end
