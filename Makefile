@@ -73,7 +73,7 @@ blocks: netlist build/synthesis.json
 	  -j $(JOBS) --out build/blocks
 
 crossings: netlist extracted sequencer build/synthesis.json
-	signoff sim benches/blocks/blocks.toml $(BLOCK_BENCHES) loop startup --corner $(CROSSINGS) \
+	signoff sim benches/blocks/blocks.toml $(BLOCK_BENCHES) loop startup tone3 sweep3 startup3 --corner $(CROSSINGS) \
 	  -j $(JOBS) --out build/crossings
 	signoff sim benches/blocks/top.toml startup_top ratio -j $(JOBS) --out build/crossings_top
 

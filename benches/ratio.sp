@@ -1,6 +1,7 @@
 KELBIQ test-mode capacitor ratios through the sequencer, two DC levels
 .include spice/int1.spice
 .include spice/int2.spice
+.include spice/sec.spice
 .include spice/kelbiq_core.spice
 .include build/sequencer/sequencer.spice
 .include spice/kelbiq.spice

@@ -1,6 +1,7 @@
 KELBIQ top start-up from a 1 us supply ramp with tmode and order3 open, clocks and a tone running
 .include spice/int1.spice
 .include spice/int2.spice
+.include spice/sec.spice
 .include spice/kelbiq_core.spice
 .include build/sequencer/sequencer.spice
 .include spice/kelbiq.spice

@@ -375,7 +375,7 @@ def startup(data, case, units=None, third=False):
     exits = [_last_exit(time, (v1p + v1n) / 2 - vcm), _last_exit(time, (outp + outn) / 2 - vcm)]
     response = synth.h_syn
     if third:
-        outp, outn = waves(data, "out3p", "out3n")
+        _, outp, outn = waves(data, "out3p", "out3n")
         exits.append(_last_exit(time, (outp + outn) / 2 - vcm))
         response = synth.h_syn3
     settled = None not in exits

@@ -474,7 +474,8 @@ def circuit_includes():
     for path in (header, netlist):
         if not pathlib.Path(path).is_file():
             raise ModelError(f"{path}: no such file")
-    return [header, netlist, ROOT / "spice" / "int2.spice", ROOT / "spice" / "kelbiq_core.spice"]
+    return [header, netlist, ROOT / "spice" / "int2.spice", ROOT / "spice" / "sec.spice",
+            ROOT / "spice" / "kelbiq_core.spice"]
 
 
 # MODEL PARAMETERS

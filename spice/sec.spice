@@ -34,49 +34,41 @@ xota sumn sump oap oan cmc vbn_sec vbp_sec vcn_sec vcp vdd vss ota
 xcmfb v3p v3n cmc vcm vbn p1 p2 p1_b p2_b vdd vss cmfb
 
 * CAPACITORS
-xcap v3p sump v3n sumn fs_p_l fs_p_r fs_n_l fs_n_r p_p_l p_p_r p_n_l p_n_r
-+ q0_p_l q0_p_r q0_n_l q0_n_r q1_p_l q1_p_r q1_n_l q1_n_r capsec
+* Every branch puts its right plate on vcm in phase 2 and on the summing node in phase 1, so
+* the four branches share one right node and its two switches on each side.
+xcap v3p sump v3n sumn fs_p_l right_p fs_n_l right_n p_p_l right_p p_n_l right_n
++ q0_p_l right_p q0_n_l right_n q1_p_l right_p q1_n_l right_n capsec
+
+* RIGHT PLATES
+xright_p_rcm right_p vcm loop_rcm2e loop_rcm2e_b vdd vss tg_lvt
+xright_p_sum right_p sump loop_sum1e loop_sum1e_b vdd vss tg_lvt
+xright_n_rcm right_n vcm loop_rcm2e loop_rcm2e_b vdd vss tg_lvt
+xright_n_sum right_n sumn loop_sum1e loop_sum1e_b vdd vss tg_lvt
 
 * FS BRANCH, delay-free damping in phase 1, uncrossed
 xfs_p_in v3p fs_p_l loop_in1 loop_in1_b vdd vss tg_sig
 xfs_p_lcm fs_p_l vcm loop_lcm2 loop_lcm2_b vdd vss tg_lvt
-xfs_p_rcm fs_p_r vcm loop_rcm2e loop_rcm2e_b vdd vss tg_lvt
-xfs_p_sum fs_p_r sump loop_sum1e loop_sum1e_b vdd vss tg_lvt
 xfs_n_in v3n fs_n_l loop_in1 loop_in1_b vdd vss tg_sig
 xfs_n_lcm fs_n_l vcm loop_lcm2 loop_lcm2_b vdd vss tg_lvt
-xfs_n_rcm fs_n_r vcm loop_rcm2e loop_rcm2e_b vdd vss tg_lvt
-xfs_n_sum fs_n_r sumn loop_sum1e loop_sum1e_b vdd vss tg_lvt
 
 * P BRANCH, v2a delay-free in phase 1, crossed at its source
 * sec_in1 stays low in second-order mode, so P never touches v2 there
 xp_p_in v2n p_p_l sec_in1 sec_in1_b vdd vss tg_sig
 xp_p_lcm p_p_l vcm loop_lcm2 loop_lcm2_b vdd vss tg_lvt
-xp_p_rcm p_p_r vcm loop_rcm2e loop_rcm2e_b vdd vss tg_lvt
-xp_p_sum p_p_r sump loop_sum1e loop_sum1e_b vdd vss tg_lvt
 xp_n_in v2p p_n_l sec_in1 sec_in1_b vdd vss tg_sig
 xp_n_lcm p_n_l vcm loop_lcm2 loop_lcm2_b vdd vss tg_lvt
-xp_n_rcm p_n_r vcm loop_rcm2e loop_rcm2e_b vdd vss tg_lvt
-xp_n_sum p_n_r sumn loop_sum1e loop_sum1e_b vdd vss tg_lvt
 
 * Q0 BRANCH, delay-free in phase 1, crossed at its source
 xq0_p_in inn q0_p_l loop_in1 loop_in1_b vdd vss tg_small
 xq0_p_lcm q0_p_l vcm loop_lcm2 loop_lcm2_b vdd vss tg_small
-xq0_p_rcm q0_p_r vcm loop_rcm2e loop_rcm2e_b vdd vss tg_small
-xq0_p_sum q0_p_r sump loop_sum1e loop_sum1e_b vdd vss tg_small
 xq0_n_in inp q0_n_l loop_in1 loop_in1_b vdd vss tg_small
 xq0_n_lcm q0_n_l vcm loop_lcm2 loop_lcm2_b vdd vss tg_small
-xq0_n_rcm q0_n_r vcm loop_rcm2e loop_rcm2e_b vdd vss tg_small
-xq0_n_sum q0_n_r sumn loop_sum1e loop_sum1e_b vdd vss tg_small
 
 * Q1 BRANCH, phase 2 to phase 1, uncrossed
 xq1_p_in inp q1_p_l loop_in2 loop_in2_b vdd vss tg_small
 xq1_p_lcm q1_p_l vcm loop_lcm1 loop_lcm1_b vdd vss tg_small
-xq1_p_rcm q1_p_r vcm loop_rcm2e loop_rcm2e_b vdd vss tg_small
-xq1_p_sum q1_p_r sump loop_sum1e loop_sum1e_b vdd vss tg_small
 xq1_n_in inn q1_n_l loop_in2 loop_in2_b vdd vss tg_small
 xq1_n_lcm q1_n_l vcm loop_lcm1 loop_lcm1_b vdd vss tg_small
-xq1_n_rcm q1_n_r vcm loop_rcm2e loop_rcm2e_b vdd vss tg_small
-xq1_n_sum q1_n_r sumn loop_sum1e loop_sum1e_b vdd vss tg_small
 
 * REST
 * second-order mode shorts Bs and holds v3 at vcm, so the section starts from zero
@@ -99,20 +91,14 @@ cw_cmc cmc vss 10f
 cw_vbn vbn_sec vss 20f
 cw_vbp vbp_sec vss 20f
 cw_vcn vcn_sec vss 20f
+cw_right_p right_p vss 20f
+cw_right_n right_n vss 20f
 cw_fspl fs_p_l vss 10f
-cw_fspr fs_p_r vss 10f
 cw_fsnl fs_n_l vss 10f
-cw_fsnr fs_n_r vss 10f
 cw_ppl p_p_l vss 10f
-cw_ppr p_p_r vss 10f
 cw_pnl p_n_l vss 10f
-cw_pnr p_n_r vss 10f
 cw_q0pl q0_p_l vss 5f
-cw_q0pr q0_p_r vss 5f
 cw_q0nl q0_n_l vss 5f
-cw_q0nr q0_n_r vss 5f
 cw_q1pl q1_p_l vss 5f
-cw_q1pr q1_p_r vss 5f
 cw_q1nl q1_n_l vss 5f
-cw_q1nr q1_n_r vss 5f
 .ends sec

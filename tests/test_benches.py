@@ -55,7 +55,8 @@ def test_power_window_is_the_record(bench):
 
 # TOP AND TEST CONTROL
 def instances(text, cell):
-    return [line.split() for line in text.splitlines() if line.startswith("x") and line.split()[-1] == cell]
+    joined = re.sub(r"\n\+", " ", text)
+    return [line.split() for line in joined.splitlines() if line.startswith("x") and line.split()[-1] == cell]
 
 
 @pytest.mark.parametrize("bench", ["ratio", "startup_top"])
@@ -78,21 +79,24 @@ def test_startup_leaves_the_mode_pins_open(pin, leak):
     assert touching[0][1:] == ["vdd", pin, "10n"]
 
 
-def test_core_startup_ties_the_modes_to_normal_mode():
-    text = deck("startup")
+@pytest.mark.parametrize("bench, order3", [("startup", ["order3", "0"]), ("startup3", ["vdd", "order3"])])
+def test_core_startup_ties_the_modes(bench, order3):
+    text = deck(bench)
+    assert ".include benches/startup_core.inc" in text
+    text += (ROOT / "benches" / "startup_core.inc").read_text()
     [core] = instances(text, "kelbiq_core")
     assert not instances(text, "kelbiq") and "build/sequencer" not in text
-    assert core[8:12] == ["en_sig", "en_loop", "rst", "tsel"]
+    assert core[10:15] == ["en_sig", "en_loop", "rst", "tsel", "order3"]
     ties = {fields[0]: fields[1:3] for fields in (line.split() for line in text.splitlines())
-            if fields and fields[0] in ("ren_sig", "ren_loop", "rrst", "rtsel")}
+            if fields and fields[0] in ("ren_sig", "ren_loop", "rrst", "rtsel", "rorder3")}
     assert ties == {"ren_sig": ["vdd", "en_sig"], "ren_loop": ["vdd", "en_loop"],
-                    "rrst": ["rst", "0"], "rtsel": ["tsel", "0"]}
+                    "rrst": ["rst", "0"], "rtsel": ["tsel", "0"], "rorder3": order3}
 
 
 # SOLVER
 # KLU in every transient deck; it breaks .noise, so never in the noise deck
-@pytest.mark.parametrize("bench", ["tone", "sweep", "ratio", "startup", "startup_top",
-                                   "model/blocks", "model/record"])
+@pytest.mark.parametrize("bench", ["tone", "sweep", "tone3", "sweep3", "ratio", "startup", "startup3",
+                                   "startup_top", "model/blocks", "model/record"])
 def test_transient_decks_use_klu(bench):
     assert re.search(r"^\.options klu$", deck(bench), re.MULTILINE)
 

@@ -134,7 +134,7 @@ def write_loop_files(folder, margins, real=False):
     for state in measure.LOOP_STATES:
         synthetic.write_gates(folder, state)
         synthetic.write_keepers(folder, state)
-        for amplifier in (1, 2):
+        for amplifier in measure.STATE_AMPLIFIERS[state]:
             for mode in ("dm", "cm"):
                 name = f"{state}_{amplifier}_{mode}"
                 loop = two_pole_with_margin(margins.get(name, 80.0))
@@ -159,6 +159,15 @@ def test_least_margin_in_both_orders(tmp_path, capsys, order):
     assert float(shown["pm_phase2_1_dm_deg"]) == pytest.approx(order[0], abs=0.02)
     assert float(shown["pm_reset_2_cm_deg"]) == pytest.approx(order[1], abs=0.02)
     assert float(shown["pm_testhold_1_dm_deg"]) == pytest.approx(80.0, abs=0.02)
+    assert float(shown["pm_phase1_3_3_dm_deg"]) == pytest.approx(80.0, abs=0.02)
+    assert "pm_phase1_3_dm_deg" not in shown
+
+
+def test_section_margin_counts_in_third_order_states(tmp_path, capsys):
+    write_loop_files(tmp_path, {"phase2_3_3_dm": 61.0})
+    assert measure.main(["loop", "--dir", str(tmp_path)]) == 0
+    shown = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(shown["pm_deg"]) == pytest.approx(61.0, abs=0.02)
 
 
 def test_real_probe_vectors_fail(tmp_path, capsys):

@@ -9,9 +9,9 @@ from kelbiq import measure, stimulus, synth
 
 
 @pytest.fixture(scope="module")
-def written(tmp_path_factory, units):
+def written(tmp_path_factory, units, synthesis):
     folder = tmp_path_factory.mktemp("cases")
-    stimulus.write_cases(folder, units)
+    stimulus.write_cases(folder, units, synthesis["third_order"]["units"])
     return folder
 
 
@@ -28,7 +28,8 @@ def held_input(folder, name, case, periods):
 # GENERATED FILES
 def test_committed_cases_are_current(written):
     names = sorted(path.name for path in written.iterdir())
-    assert names == ["ratio.json", "ratio.sp", "startup.json", "startup.sp", "sweep.json", "sweep.sp", "tone.json", "tone.sp"]
+    assert names == ["ratio.json", "ratio.sp", "startup.json", "startup.sp", "sweep.json", "sweep.sp",
+                     "sweep3.json", "sweep3.sp", "tone.json", "tone.sp", "tone3.json", "tone3.sp"]
     for name in names:
         assert (CASES / name).read_text() == (written / name).read_text(), f"{name} differs, run python3 -m kelbiq.stimulus tests/cases"
 

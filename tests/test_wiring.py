@@ -7,8 +7,12 @@ from kelbiq import synth
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SOURCES = {"G": ("inp", "inn"), "J": ("inp", "inn"), "I": ("inp", "inn"), "C": ("v2p", "v2n"),
-           "F": ("v2p", "v2n"), "A": ("v1p", "v1n")}
-CELL = {"G": "int1", "C": "int1", "A": "int2", "F": "int2", "J": "int2", "I": "int2"}
+           "F": ("v2p", "v2n"), "A": ("v1p", "v1n"), "P": ("v2p", "v2n"), "Q0": ("inp", "inn"),
+           "Q1": ("inp", "inn"), "Fs": ("v3p", "v3n")}
+CELL = {"G": "int1", "C": "int1", "A": "int2", "F": "int2", "J": "int2", "I": "int2",
+        "P": "sec", "Q0": "sec", "Q1": "sec", "Fs": "sec"}
+# the unswitched I branch is used in second-order mode alone, through its mode switch
+SWITCH = {"I": "i2"}
 
 
 def instances(cell, root=ROOT):
@@ -26,22 +30,16 @@ def instances(cell, root=ROOT):
 def left_plate_sources(branch, root=ROOT):
     """The source net of each side's left plate, as wired."""
     cell = CELL[branch]
-    if branch == "I":
-        # unswitched: the capint2 instance ties its left plates to the source
-        (call,) = [words for words in instances(cell, root) if words[-1] == "capint2"]
-        order = ["b", "a", "f", "i", "j"]
-        start = 1 + 4 * order.index("i")
-        return {"p": call[start], "n": call[start + 2]}
     found = {}
     for words in instances(cell, root):
-        match = re.fullmatch(rf"x{branch.lower()}_([pn])_in", words[0])
+        match = re.fullmatch(rf"x{SWITCH.get(branch, branch.lower())}_([pn])_in", words[0])
         if match:
             found[match.group(1)] = words[1]
     return found
 
 
 def expected_sources(branch):
-    crossed = synth.branch_table()[branch]["crossed"]
+    crossed = synth.branch_table(synth.branches3())[branch]["crossed"]
     plain, swapped = SOURCES[branch]
     return {"p": swapped, "n": plain} if crossed else {"p": plain, "n": swapped}
 

@@ -33,8 +33,13 @@ rinn in_n inn 500
 * LOADS
 coutp outp 0 0.2p
 coutn outn 0 0.2p
+cout3p out3p 0 0.2p
+cout3n out3n 0 0.2p
 
-xdut inp inn outp outn vcm iref clk en_sig en_loop rst tsel testp testn vdd 0 kelbiq_core
+* second-order mode
+rorder3 order3 0 1k
+xdut inp inn outp outn out3p out3n vcm iref clk en_sig en_loop rst tsel order3 testp testn
++ vdd 0 kelbiq_core
 
 .control
 set num_threads=1

@@ -4,6 +4,9 @@ KELBIQ model bench: short multi-tone record of the whole core
 .include benches/normal_mode.inc
 .options klu
 
+* second-order mode
+rorder3 order3 0 1k
+
 xstim in_p in_n vcm_src record_stimulus
 
 .control
