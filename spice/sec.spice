@@ -8,11 +8,12 @@
 
 * BIAS GATE
 * In second-order mode the tail, fold and NMOS cascode gates go to their rails, so the
-* section draws only leakage, and cmc is held at vbn. The CMFB refreshes cmc by about 2 %
-* a period against the sink gates, so a cmc left to drift took tens of periods to come back
-* after the mode change. The lines sit at or below 0.9 V, so NMOS pass them, and a PMOS on
-* vbp stalled one threshold above it and left the folds nearly off. 1 um charges the gates
-* within 20 ns.
+* section draws only leakage, and cmc is held at vbn. The CMFB refreshes cmc by a few
+* percent a period against the sink gates, so a cmc left to drift took tens of periods to
+* come back after the mode change. vbn and vbp sit near 0.65 V (0.45 V at ss_cold), so NMOS
+* pass them; a PMOS on vbp stalled one threshold above it. vcn sits near 0.94 V, where a
+* standard NMOS charges its last 100 mV slowly at ss_cold, so it takes a transmission gate.
+* 1 um charges the gates within 20 ns.
 xbn_on vbn m3 vbn_sec vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29
 + pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 xbn_off vbn_sec m3_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29
@@ -21,8 +22,7 @@ xbp_on vbp m3 vbp_sec vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.2
 + pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 xbp_off vbp_sec m3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29
 + pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-xcn_on vcn m3 vcn_sec vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29
-+ pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xcn_on vcn vcn_sec m3 m3_b vdd vss tg_small
 xcn_off vcn_sec m3_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29
 + pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 xcmc_off cmc m3_b vbn vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29
