@@ -6,8 +6,10 @@ specification and the plan. They worked concrete cases by hand and with short
 numeric models, and ran no circuit simulation. A second reading of the plan
 against the specification added S1 to S4, a review of the first whole filter
 added V1 to V3, a review of the layout plan added W1 to W4, and a review of the
-plan for the sequencer, the top and the model added X1 to X6, and a review of the
-drawn first integrator, the sequencer, the top and the model as built added Y1 to Y13. Each row gives
+plan for the sequencer, the top and the model added X1 to X6, a review of the
+drawn first integrator, the sequencer, the top and the model as built added Y1 to Y13, a
+review of the third-order plan added T1 to T5, and a review of the third-order mode as
+built added Z1 to Z4. Each row gives
 the failing case, how much it matters, what was changed, and the test or run that covers it now. Where
 the covering part is not built yet, the row names that part and the pending
 list carries it.
@@ -445,3 +447,120 @@ unswitched branch does not invert, but an unswitched capacitor into a virtual gr
 inverts like a delay-free one. The branch table was right (I crossed, +I dx), and the
 synthesis derives each polarity from the branch kind, with I counted as inverting. The
 charge-level simulation test in ``tests/test_polarity.py`` matches H(z) with it.
+
+Third-order mode
+----------------
+
+T1 to T5 came from a reviewer who got the specification and the plan for the mode, before
+any of it was built. Z1 to Z4 came from one fresh reviewer who got only the specification
+and the plan as built (the unit set, the mode switches, the section's power-down, the
+benches and the rows), worked the charge equations in numpy and ran small ngspice decks of
+its own, but saw no netlist. Its figures were checked here where they decide a fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - A cascade of the Q = 1 biquad and a textbook bilinear section cannot be
+       built, because the section sees v2 once a period (48.4 dB at 4 MHz with
+       one sample doubled, 26.5 dB with v2a and v2).
+     - serious
+     - ``kelbiq/synth.py`` solves the joint charge equations of both
+       integrators and the section, with x into the section through a
+       delay-free Q0 and a delayed Q1. The section's branches join the
+       polarity table.
+     - ``tests/test_synth.py``: an exact set matches H3(z) within 1e-9 on the
+       unit circle and in time, and a flipped section branch fails; function3
+   * - T2
+     - P taken from v2 in phase 2 loads INT2 while it integrates, and P left on
+       v2 moves the second-order rows.
+     - serious
+     - P takes v2a delay-free in phase 1. The search over INT2 and the section
+       together reaches 67.8 dB at 4 MHz in whole units this way, against
+       60.7 dB for P on v2, so no finer unit is needed. P's input switch is
+       driven by sec_in1, which stays low in second-order mode, so both plates
+       leave v2.
+     - loop bench state phase1_3 (INT2 holding with P on v2a); the locked
+       rows in second-order mode
+   * - T3
+     - A rounding search on the corner and 100 kHz alone left sets with 39 dB
+       at 4 MHz.
+     - serious
+     - The search scores the corner, 100 kHz, the tone and the loss at 4 MHz
+       (aim 55 dB) together, and rejects sets that swing v1 or v2 further than
+       v1 swings in second-order mode.
+     - atten3_4m; ``tests/test_synth.py`` (the rounded set meets the search's
+       criteria)
+   * - T4
+     - The mode's benches would push the sign-off past its CPU budget.
+     - serious
+     - The mode change is measured inside the third-order tone run, and the
+       mode's fault is aimed at function_tt (one run at tt). The section shares
+       one right-plate node and its two switches per side across its four
+       branches.
+     - CPU minutes printed by ``.ci/run``; ``doc/simulation_speed.rst``
+   * - T5
+     - An asynchronous order3 can land in the phase generator's capture window.
+     - minor
+     - Two flip-flops in the sequencer retime order3 (mode3), then the
+       generator's l1 and g latches move m3/m3_b in the gap before phase 2, and
+       sec_in1 through l2.
+     - ``rtl/sequencer_tb.sv`` (order3 at twelve offsets in the period);
+       the generator's block bench with order3 0.1 to 0.6 ns after a falling
+       edge
+   * - Z1
+     - The reviewer's model had INT1 take v2a through A, which made the DC gain
+       16/19 and the set fail every third-order row. INT1 takes v2a through C
+       (16, as G), so v2a equals x at DC.
+     - none
+     - No change. The transistor runs read -0.021 dB at 100 kHz, 0.9972 MHz
+       and 68.9 dB at 4 MHz at tt (sweep3, ``signoff sim``, extracted first
+       integrator). The review's other point stands as a recorded departure:
+       in third-order mode A is 19 while C stays 16, because the first
+       integrator is drawn and the exact set needs A = 17.73 with C = 16. In
+       second-order mode A equals C.
+     - gain3_100k, f3db3, atten3_4m
+   * - Z2
+     - Switching the section's bias on draws its gate charge from the shared
+       bias lines, and the integrators run starved for a fraction of a period.
+       A scratch run at tt (schematic) showed vbn falling from 0.656 to
+       0.516 V and back within 2 mV 250 ns after the edge.
+     - moderate
+     - None yet. outp is not specified in third-order mode, and out3 settles
+       within the mode_change row with the dip included. A replica that
+       precharges the section's gates would remove it.
+     - mode_change
+   * - Z3
+     - The sweep3 record might start before a slow start-up ends.
+     - none
+     - No change. sweep3 starts from an operating point with the supply up,
+       like the second-order sweep, and its record starts 40 periods after the
+       tone, when the slowest pole (0.739 a period) has decayed by 105 dB. The
+       measurement fails a record whose first common mode is more than 20 mV
+       from vcm.
+     - sweep3's common-mode check
+   * - Z4
+     - Fourth- and fifth-order products of the passband tones land on the
+       4 MHz bin and could bias atten3_4m.
+     - minor
+     - Checked once: sweep3 at tt with the 4 MHz tone removed (``ngspice`` on
+       the run deck of ``signoff sim``, extracted first integrator) read bin 80
+       77.3 dB below its level with the tone in, so the products move the
+       figure by less than 0.002 dB.
+     - that run, outside CI
+
+Cases the reviewer worked that held: the second-order set's figures; the -3 dB point from
+bins 19 to 21 (under 0.07 % of interpolation error); order3 through both flip-flops and
+the three latches, with sec_in1 unable to glitch; the unit groups joining with their left
+plates on vcm; a mode change within about 20 to 25 periods by the slowest pole; INT2 in
+phase 1 with P's load settling within 8.5 ns; every switch state's feedback against its
+load; the mode switches' time constants under 0.5 ns; test mode with order3 high. The
+reviewer could not show the CPU time either way and asked for one timed sweep3 run; its
+figure is in ``doc/simulation_speed.rst``.
+

@@ -50,26 +50,28 @@ xj_n_sum j_n_r sumn sig_sum2e sig_sum2e_b vdd vss tg_lvt
 * I BRANCH
 * Unswitched and crossed, in second-order mode alone. Its right plates stay on the summing
 * nodes, and in third-order mode its left plates rest on vcm.
-xi2_p_in inn i2_p_l m3_b m3 vdd vss tg_small
+xi2_p_in inn i2_p_l m3_b m3 vdd vss tg_sig
 xi2_p_off i2_p_l vcm m3 m3_b vdd vss tg_small
-xi2_n_in inp i2_n_l m3_b m3 vdd vss tg_small
+xi2_n_in inp i2_n_l m3_b m3 vdd vss tg_sig
 xi2_n_off i2_n_l vcm m3 m3_b vdd vss tg_small
 
 * MODE UNITS
 * A unit that one mode leaves out keeps its right plate on its branch and puts its left plate
 * on vcm, so it moves no charge. Static switches are enough, because the mode lines move only
-* in the gap before phase 2.
-xa3_p_in a_p_l a3_p_l m3 m3_b vdd vss tg_small
+* in the gap before phase 2. The series switches carry the signal, so they are signal gates:
+* small ones cost the tone 33 dB of THD at ss_cold, where both their devices run near
+* threshold at the peaks.
+xa3_p_in a_p_l a3_p_l m3 m3_b vdd vss tg_sig
 xa3_p_off a3_p_l vcm m3_b m3 vdd vss tg_small
-xa3_n_in a_n_l a3_n_l m3 m3_b vdd vss tg_small
+xa3_n_in a_n_l a3_n_l m3 m3_b vdd vss tg_sig
 xa3_n_off a3_n_l vcm m3_b m3 vdd vss tg_small
-xf2_p_in f_p_l f2_p_l m3_b m3 vdd vss tg_small
+xf2_p_in f_p_l f2_p_l m3_b m3 vdd vss tg_sig
 xf2_p_off f2_p_l vcm m3 m3_b vdd vss tg_small
-xf2_n_in f_n_l f2_n_l m3_b m3 vdd vss tg_small
+xf2_n_in f_n_l f2_n_l m3_b m3 vdd vss tg_sig
 xf2_n_off f2_n_l vcm m3 m3_b vdd vss tg_small
-xj3_p_in j_p_l j3_p_l m3 m3_b vdd vss tg_small
+xj3_p_in j_p_l j3_p_l m3 m3_b vdd vss tg_sig
 xj3_p_off j3_p_l vcm m3_b m3 vdd vss tg_small
-xj3_n_in j_n_l j3_n_l m3 m3_b vdd vss tg_small
+xj3_n_in j_n_l j3_n_l m3 m3_b vdd vss tg_sig
 xj3_n_off j3_n_l vcm m3_b m3 vdd vss tg_small
 
 * RESET

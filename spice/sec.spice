@@ -59,16 +59,16 @@ xp_n_in v2p p_n_l sec_in1 sec_in1_b vdd vss tg_sig
 xp_n_lcm p_n_l vcm loop_lcm2 loop_lcm2_b vdd vss tg_lvt
 
 * Q0 BRANCH, delay-free in phase 1, crossed at its source
-xq0_p_in inn q0_p_l loop_in1 loop_in1_b vdd vss tg_small
-xq0_p_lcm q0_p_l vcm loop_lcm2 loop_lcm2_b vdd vss tg_small
-xq0_n_in inp q0_n_l loop_in1 loop_in1_b vdd vss tg_small
-xq0_n_lcm q0_n_l vcm loop_lcm2 loop_lcm2_b vdd vss tg_small
+xq0_p_in inn q0_p_l loop_in1 loop_in1_b vdd vss tg_sig
+xq0_p_lcm q0_p_l vcm loop_lcm2 loop_lcm2_b vdd vss tg_lvt
+xq0_n_in inp q0_n_l loop_in1 loop_in1_b vdd vss tg_sig
+xq0_n_lcm q0_n_l vcm loop_lcm2 loop_lcm2_b vdd vss tg_lvt
 
 * Q1 BRANCH, phase 2 to phase 1, uncrossed
-xq1_p_in inp q1_p_l loop_in2 loop_in2_b vdd vss tg_small
-xq1_p_lcm q1_p_l vcm loop_lcm1 loop_lcm1_b vdd vss tg_small
-xq1_n_in inn q1_n_l loop_in2 loop_in2_b vdd vss tg_small
-xq1_n_lcm q1_n_l vcm loop_lcm1 loop_lcm1_b vdd vss tg_small
+xq1_p_in inp q1_p_l loop_in2 loop_in2_b vdd vss tg_sig
+xq1_p_lcm q1_p_l vcm loop_lcm1 loop_lcm1_b vdd vss tg_lvt
+xq1_n_in inn q1_n_l loop_in2 loop_in2_b vdd vss tg_sig
+xq1_n_lcm q1_n_l vcm loop_lcm1 loop_lcm1_b vdd vss tg_lvt
 
 * REST
 * second-order mode shorts Bs and holds v3 at vcm, so the section starts from zero

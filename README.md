@@ -9,18 +9,30 @@ delay-free branches, F-type damping on the second integrator, B = D = 1 and A = 
 mode lets a production tester read each integrator's capacitor ratio with a slow clock and
 two DC levels.
 
+A pin, order3, turns the part into a third-order Butterworth lowpass with the same corner.
+A first-order section, SEC, follows the biquad and drives out3p/out3n, and the second
+integrator takes a unit set of its own. The synthesis solves the charge equations of both
+integrators and the section together for the exact bilinear third-order H3(z), with the
+drawn first integrator unchanged. With order3 low the second-order response at outp/outn is
+the one above, and the section draws only leakage.
+
 ## Block diagram
 
 ```
             +---------------------------- C (phase 1, crossed) <-----------------+
             |                                                                    |
  inp/inn ---+-- G (phase 1) --> [ INT1: OTA, CMFB, D ] -- v1 -- A (phase 2) --> [ INT2: OTA, CMFB, B ] --+-- outp/outn
- (held)     +-- J (phase 1 to 2, crossed) --------------------------------------> |                      |
+ (held)     +-- J (phase 1 to 2, crossed) --------------------------------------> |  units set by order3  |
             +-- I (unswitched, crossed) ----------------------------------------> |  <-- F (damping) ----+
+            |                                                                                           |
+            |                                              v2a in phase 1, P (crossed, order3 only) <---+
+            |                                                  |
+            +-- Q0 (phase 1, crossed), Q1 (phase 2 to 1) ----> [ SEC: OTA, CMFB, Bs ] --+-- out3p/out3n
+                                                               |  <-- Fs (damping) ----+
 
- tmode, clk --> [ SEQUENCER ] --> en_sig, en_loop, rst, tsel; tlvl, tdone to pins
- clk, en_sig, en_loop, rst, tsel --> [ CLKGEN ] --> phases, early phases and parked sets
- iref --> [ BIAS ] --> vbn vbp vcn vcp to both OTAs and CMFBs
+ tmode, order3, clk --> [ SEQUENCER ] --> en_sig, en_loop, rst, tsel, mode3; tlvl, tdone to pins
+ clk, en_sig, en_loop, rst, tsel, mode3 --> [ CLKGEN ] --> phases, parked sets, m3, sec_in1
+ iref --> [ BIAS ] --> vbn vbp vcn vcp to every OTA and CMFB (the section's gated by m3)
 ```
 
 Every analog block is a transistor-level xschem schematic (`xschem/`) on the kit's
@@ -36,7 +48,9 @@ its own extraction.
 | bias | `bias` | mirror network sinking iref = 20 uA, wide-swing cascode biases |
 | switches | `tg_sig`, `tg_lvt` | transmission gates: lvt NMOS and PMOS on the signal side, lvt NMOS on the vcm and summing-node side |
 | phase generator | `clkgen` | non-overlapping phases with early phases, mode controls retimed to clk |
-| capacitor arrays | `capint1`, `capint2` | cap_mim_m3_1 units, one instance per unit |
+| first-order section | `spice/sec.spice` | the same OTA and CMFB, its bias, outputs and Bs switched off in second-order mode |
+| capacitor arrays | `capint1`, `capint2`, `capsec` | cap_mim_m3_1 units, one instance per unit, typed out by `xschem/capint_gen.py` from the synthesis |
+| mode switches | `tg_small` | small transmission gate that holds a left plate or an output at vcm, and passes the section's cascode bias |
 | test sequencer | `rtl/sequencer.sv` | SystemVerilog, synthesised by yosys onto sky130_fd_sc_hd cells for the top (`make sequencer`) and taken through the stock OpenROAD flow (`flow/`) |
 | top | `spice/kelbiq.spice` | the core, the sequencer as kit cells and tmode's weak pull-down (nfet_01v8, W 0.42 um, L 15 um) |
 
@@ -44,6 +58,41 @@ The real-number SystemVerilog model of the filter (`model/`, `doc/model.rst`) st
 charge equations once a phase, with each OTA's gain against output level and its settled
 fraction against step size fitted from block simulations at the same corner. The
 datasheet is `doc/datasheet.md`.
+
+## Third-order mode
+
+The section integrates in phase 1, like the first integrator. P takes v2a, the second
+integrator's output while it holds in phase 1, so P never loads it while it integrates.
+The exact solutions form a family with one free unit. The rounding search
+(`python3 -m kelbiq.synth`) walks P along it, tries the three nearest counts of every other
+unit over Bs = 20 to 36, and scores the corner (within 0.3 %), the gain at 100 kHz (within
+0.05 dB), the tone against the exact H3(z) (within 5 %) and the loss at 4 MHz (aim 55 dB).
+No set may swing v1 or v2 further than v1 swings in second-order mode. With P on v2 in
+phase 2 the best set reaches 60.7 dB at 4 MHz; with P on v2a it reaches 67.8 dB in whole
+units, so no finer unit is needed.
+
+| branch | from | into | kind | crossed | second-order units | third-order units |
+|---|---|---|---|---|---|---|
+| A | v1 | INT2 | delay-free, phase 2 | no | 16 | 19 (16 + 3 switched in) |
+| F | v2a | INT2 | phase 1 to 2 | yes | 18 (15 + 3 switched out) | 15 |
+| I | x | INT2 | unswitched | yes | 5 (all switched out) | 0 |
+| J | x | INT2 | phase 1 to 2 | yes | 7 | 8 (7 + 1 switched in) |
+| B | feedback | INT2 | | | 31 | 31 |
+| P | v2a | SEC | delay-free, phase 1 | yes | off | 26 |
+| Q0 | x | SEC | delay-free, phase 1 | yes | | 1 |
+| Q1 | x | SEC | phase 2 to 1 | no | | 3 |
+| Fs | v3 | SEC | delay-free, phase 1 | no | | 30 |
+| Bs | feedback | SEC | | | | 31 |
+
+The rounded set gives -0.0073 dB at 100 kHz, 0.99899 MHz at -3 dB, 67.81 dB at 4 MHz and
+2.62 % against the exact H3(z) at 546.875 kHz, with 91 section units a side. G, C and D
+keep 16, 16 and 31, so A (19) no longer equals C in this mode. A unit group that one mode
+leaves out keeps its right plate on its branch. Its left plate reaches the branch through a
+signal gate (`tg_sig`) or rests on vcm through a `tg_small`, both driven by the static lines
+m3/m3_b, which move only in the gap before phase 2. In second-order mode the section's tail, fold and cascode gates are switched to
+their rails, its outputs and Bs are held at vcm, and P's input switch stays open. In test
+mode with order3 high the sequencer reads J/B with the third-order units (8/31), and every
+section branch is parked, so out3 holds.
 
 ## Results
 
@@ -195,15 +244,17 @@ every row are in the Results table.
 ## Pins
 
 These are the pins of the top, `spice/kelbiq.spice`. The core (`spice/kelbiq_core.spice`)
-has the same pins less tmode, tlvl and tdone, and takes en_sig, en_loop, rst and tsel from
-the sequencer instead.
+has the same pins less tmode, tlvl and tdone, and takes en_sig, en_loop, rst, tsel and
+order3 (the sequencer's mode3) from the sequencer instead.
 
 | pin | direction | use |
 |---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V |
 | clk | in | 10 MHz in normal mode, a slow clock in test mode; phase 1 while high, phase 2 while low |
 | inp, inn | in | held differential input at common mode vcm |
-| outp, outn | out | filter output, valid at the end of phase 2 |
+| outp, outn | out | second-order output, valid at the end of phase 2; not specified with order3 high |
+| out3p, out3n | out | third-order output, valid from the end of phase 1 to the end of phase 2; held at vcm with order3 low |
+| order3 | in | third-order mode, high active, with a weak pull-down; may change at any time |
 | vcm | in | common-mode reference, vdd/2, low impedance |
 | iref | in | 20 uA reference current, sunk by the bias network |
 | tmode | in | test mode, high active, with a weak pull-down; low at power-up and in normal mode |
@@ -219,6 +270,7 @@ The rising clk edge ends phase 2. Timing at the pins, relative to that edge:
 | output valid | from 2 ns before the edge until the input changes | sampled 2 ns before the edge |
 | mode controls (inside the top) | captured at the falling clk edge and applied in the gap before phase 2; held from that edge until 0.4 ns after it | the sequencer changes them just after a rising edge |
 | tmode | a rise takes effect at the third rising clk edge (two retiming stages), a fall clears the sequencer at once and must come with clk stopped | raised halfway through the low half of a 2.5 MHz test clock cycle |
+| order3 | either edge passes two rising clk edges in the sequencer, then the mode lines move in the gap before the next phase 2; out3 settles within the mode_change row | the core benches raise the core's order3 2 ns after a rising edge, as the sequencer does |
 
 The windows cover every locked corner and crossing. They come from the phase generator's
 block bench (`benches/blocks/clkgen.sp` through `benches/blocks/blocks.toml`, schematic,
