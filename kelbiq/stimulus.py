@@ -109,9 +109,9 @@ def differential_include(name, points):
 
 
 # TONE
-def tone_case(units):
-    periods = SETTLE_PERIODS + TONE_SAMPLES + SPARE_PERIODS
-    gain = abs(synth.h_syn(np.exp(2j * np.pi * TONE_BIN / TONE_SAMPLES), units))
+def _tone(gain, lead_periods=0):
+    """Tone that gives 0.8 Vppd at the output, with its record lead_periods later."""
+    periods = lead_periods + SETTLE_PERIODS + TONE_SAMPLES + SPARE_PERIODS
     amplitude = OUTPUT_PEAK / gain
     x = amplitude * np.sin(2 * np.pi * TONE_BIN * np.arange(periods) / TONE_SAMPLES)
     case = {
@@ -120,7 +120,7 @@ def tone_case(units):
         "first_rise": FIRST_RISE,
         "input_delay": INPUT_DELAY,
         "output_lead": OUTPUT_LEAD,
-        "settle_periods": SETTLE_PERIODS,
+        "settle_periods": lead_periods + SETTLE_PERIODS,
         "samples": TONE_SAMPLES,
         "bin": TONE_BIN,
         "amplitude": amplitude,
@@ -129,26 +129,16 @@ def tone_case(units):
     return case, x
 
 
+def tone_case(units):
+    return _tone(abs(synth.h_syn(np.exp(2j * np.pi * TONE_BIN / TONE_SAMPLES), units)))
+
+
 def tone3_case(units3):
-    """Tone that gives 0.8 Vppd at out3, with the record placed after the order3 edge."""
-    periods = MODE_EDGE_PERIOD + SETTLE_PERIODS + TONE_SAMPLES + SPARE_PERIODS
+    """Third-order tone, with the record placed SETTLE_PERIODS after the order3 edge."""
     gain = abs(synth.h_syn3(np.exp(2j * np.pi * TONE_BIN / TONE_SAMPLES), units3))
-    amplitude = OUTPUT_PEAK / gain
-    x = amplitude * np.sin(2 * np.pi * TONE_BIN * np.arange(periods) / TONE_SAMPLES)
-    case = {
-        "comment": NOTE,
-        "period": PERIOD,
-        "first_rise": FIRST_RISE,
-        "input_delay": INPUT_DELAY,
-        "output_lead": OUTPUT_LEAD,
-        "mode_edge_period": MODE_EDGE_PERIOD,
-        "mode_edge": FIRST_RISE + MODE_EDGE_PERIOD * PERIOD + MODE_EDGE_DELAY,
-        "settle_periods": MODE_EDGE_PERIOD + SETTLE_PERIODS,
-        "samples": TONE_SAMPLES,
-        "bin": TONE_BIN,
-        "amplitude": amplitude,
-        "stop_time": FIRST_RISE + periods * PERIOD,
-    }
+    case, x = _tone(gain, MODE_EDGE_PERIOD)
+    case["mode_edge_period"] = MODE_EDGE_PERIOD
+    case["mode_edge"] = FIRST_RISE + MODE_EDGE_PERIOD * PERIOD + MODE_EDGE_DELAY
     return case, x
 
 

@@ -594,16 +594,17 @@ def load(path=SYNTHESIS_FILE):
 
 
 # COMMAND LINE
+def _branch_line(name, branch, value, units):
+    sampled = "-" if branch["sample"] is None else f"phase {branch['sample']}"
+    transferred = "-" if branch["transfer"] is None else f"phase {branch['transfer']}"
+    return (f"{name:<7} {branch['from']:<5} {branch['to']:<5} {branch['kind']:<11} {sampled:<8} "
+            f"{transferred:<12} {'yes' if branch['crossed'] else 'no':<8} {value:<11.6f} {units}")
+
+
 def report(result):
     lines = ["branch  from  to    kind        sampled  transferred  crossed  normalised  units"]
     for name, branch in result["branches"].items():
-        sampled = "-" if branch["sample"] is None else f"phase {branch['sample']}"
-        transferred = "-" if branch["transfer"] is None else f"phase {branch['transfer']}"
-        lines.append(
-            f"{name:<7} {branch['from']:<5} {branch['to']:<5} {branch['kind']:<11} {sampled:<8} "
-            f"{transferred:<12} {'yes' if branch['crossed'] else 'no':<8} "
-            f"{result['normalised'][name]:<11.6f} {result['units'][name]}"
-        )
+        lines.append(_branch_line(name, branch, result["normalised"][name], result["units"][name]))
     for name in ("B", "D"):
         lines.append(f"{name:<7} feedback of {'int2' if name == 'B' else 'int1':<43} {1.0:<11.6f} {result['units'][name]}")
     row = result["figures"]
@@ -622,15 +623,8 @@ def report(result):
     lines += ["", f"third-order mode, P from {third['p_from']}",
               "branch  from  to    kind        sampled  transferred  crossed  exact       units"]
     for name, branch in third["branches"].items():
-        if branch["to"] == "int1":
-            continue
-        sampled = "-" if branch["sample"] is None else f"phase {branch['sample']}"
-        transferred = "-" if branch["transfer"] is None else f"phase {branch['transfer']}"
-        lines.append(
-            f"{name:<7} {branch['from']:<5} {branch['to']:<5} {branch['kind']:<11} {sampled:<8} "
-            f"{transferred:<12} {'yes' if branch['crossed'] else 'no':<8} "
-            f"{third['exact'][name]:<11.6f} {third['units'][name]}"
-        )
+        if branch["to"] != "int1":
+            lines.append(_branch_line(name, branch, third["exact"][name], third["units"][name]))
     for name in ("B", "Bs"):
         lines.append(f"{name:<7} feedback of {'int2' if name == 'B' else 'sec':<43} "
                      f"{third['exact'][name]:<11.6f} {third['units'][name]}")

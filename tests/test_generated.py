@@ -28,6 +28,6 @@ def test_capacitor_arrays_match_the_synthesis(tmp_path):
     units = tmp_path / "synthesis.json"
     units.write_text(json.dumps(synth.synthesis()))
     run("capint_gen.py", "--units", str(units), "--out", str(tmp_path))
-    for cell in ("capint1", "capint2"):
+    for cell in ("capint1", "capint2", "capsec"):
         made = (tmp_path / f"{cell}.sch").read_text().replace(str(units), "build/synthesis.json")
         assert made == (ROOT / "xschem" / f"{cell}.sch").read_text(), cell

@@ -3,8 +3,10 @@
 KELBIQ is a second-order switched-capacitor lowpass for the analog baseband of a SKY130
 receiver. It is a fully differential Fleischer-Laker biquad clocked at 10 MS/s, with a
 1.00 MHz Butterworth corner set by exact bilinear synthesis of the capacitor ratios. It runs
-from 1.7 to 1.9 V over -40 to 85 C and draws about 2.7 mW. A test mode lets a production
-tester read both integrators' capacitor ratios with a slow clock and two DC levels.
+from 1.7 to 1.9 V over -40 to 85 C and draws about 2.7 mW. A pin, order3, selects a
+third-order Butterworth response with the same corner at a second output pair, out3p/out3n,
+for about 3.9 mW. A test mode lets a production tester read both integrators' capacitor
+ratios with a slow clock and two DC levels.
 
 ## Block diagram
 
@@ -14,9 +16,12 @@ tester read both integrators' capacitor ratios with a slow clock and two DC leve
            +-- I (unswitched) ---------------------------------------> INT2 |
                 INT1 <-- C (phase 1) <-- v2 --------------------------------+
                 INT2 <-- F (phase 1 to 2, damping) <-- v2 ------------------+
+ inp/inn --+-- Q0 (phase 1), Q1 (phase 2 to 1) --> SEC --+-- out3p/out3n (order3 high)
+     v2 in phase 1 -- P (order3 high) -----------------> SEC |
+                SEC <-- Fs (phase 1, damping) <-------------+
  clk --> phase generator --> phases and gated switch sets
- tmode --> test sequencer --> en_sig, en_loop, rst, tsel --> phase generator
- iref --> bias --> both OTAs and their common-mode feedback
+ tmode, order3 --> test sequencer --> en_sig, en_loop, rst, tsel, mode3 --> phase generator
+ iref --> bias --> every OTA and its common-mode feedback
 ```
 
 Both integrators use the same folded-cascode OTA with an lvt input pair and
@@ -28,6 +33,15 @@ switched-capacitor common-mode feedback. The capacitors are cap_mim_m3_1 units o
 with a0 = 1.56508, a1 = -1.78885 and a2 = 0.64607, and the rounded unit set moves the
 corner by 0.13 % and the gain at 100 kHz by 0.001 dB.
 
+With order3 high the first-order section SEC follows the biquad, and the response at out3 is
+
+    H3(z) = K^3 (1 + z^-1)^3 / ((b0 + b1 z^-1 + b2 z^-2) ((1 + K) - (1 - K) z^-1)),
+
+with b0 = 1.43049, b1 = -1.78885 and b2 = 0.78066 (pole Q of 1). The first integrator keeps
+its units, the second takes A = 19, B = 31, F = 15, I = 0 and J = 8, and the section has
+Bs = 31, Fs = 30, P = 26, Q0 = 1 and Q1 = 3. The rounded set moves the corner by -0.10 %
+and the gain at 100 kHz by -0.007 dB, and gives 67.8 dB at 4 MHz.
+
 ## Pins
 
 | pin | direction | use |
@@ -35,13 +49,15 @@ corner by 0.13 % and the gain at 100 kHz by 0.001 dB.
 | vdd, vss | supply | 1.7 to 1.9 V |
 | clk | in | 10 MHz in normal mode, a slow clock in test mode; phase 1 while high, phase 2 while low |
 | inp, inn | in | held differential input at common mode vcm |
-| outp, outn | out | filter output, valid at the end of phase 2 |
+| outp, outn | out | second-order output, valid at the end of phase 2; not specified with order3 high |
+| out3p, out3n | out | third-order output, valid from the end of phase 1 to the end of phase 2; at vcm with order3 low |
 | vcm | in | common-mode reference, vdd/2, low impedance |
 | iref | in | 20 uA reference current, sunk by the part |
 | tmode | in | test mode, high active, with an internal weak pull-down; low in normal operation and at power-up |
 | testp, testn | out | v1 in test mode, open in normal mode |
 | tlvl | out | the DC level the sequencer expects (0 or 1) |
 | tdone | out | high once both levels have been accumulated |
+| order3 | in | third-order mode, high active, with an internal weak pull-down; may change at any time |
 
 ## Timing
 
@@ -55,6 +71,7 @@ ff_cold and ff_hot_low. The README gives the figures at each corner.
 | input may change | from 4 ns to 10 ns after the edge, then held for the whole period |
 | output valid | from 2 ns before the edge until the input changes |
 | tmode | a rise takes effect at the third rising clk edge; a fall clears test mode at once and must come with clk stopped |
+| order3 | either edge passes two rising clk edges, then the mode changes in the gap before the next phase 2 |
 
 The input must be a held sample, as a sampling mixer or an upstream switched-capacitor
 stage delivers it. The I branch sees the input all the time, so a continuous-time input
@@ -189,7 +206,9 @@ The ratios are
     G/D = -(v1(L1) - v1(L0)) / (N (L1 - L0)),   J/B = -(v2(L1) - v2(L0)) / (N (L1 - L0)),
 
 against the design values 16/31 and 7/31. Offsets and charge injection cancel between the
-two levels. A parked branch keeps its left plate on its source, so every OTA keeps its
+two levels. The sequence is specified with order3 low. With order3 high the second
+integrator holds its third-order units, so J/B reads against 8/31, and the section holds
+its output; the section's own ratio is not read yet. A parked branch keeps its left plate on its source, so every OTA keeps its
 normal load while the ratios are read.
 
 ## Integration notes
@@ -205,9 +224,9 @@ normal load while the ratios are read.
 - tmode has a weak pull-down, so an open pin keeps the part in normal mode. Drive it low or
   leave it open in operation.
 - Each output is designed for a load of 0.2 pF.
-- A third-order Butterworth response would cascade a first-order section after the biquad.
-  The biquad must then be synthesised again for a pole Q of 1.0 instead of 0.707 (F about
-  0.454 and A = C = G about 0.543 of B), with its peak of 1.25 dB in the swing budget. The
-  section realises K (1 + z^-1) / ((1 + K) - (1 - K) z^-1) by exact bilinear synthesis,
-  samples the output during phase 1, and its input capacitor adds to the second
-  integrator's hold load of about 1.9 pF, for which the settling was sized.
+- order3 has a weak pull-down, so an open pin gives the second-order response. After an
+  order3 edge, out3 settles within the mode_change figure below. The first rise of order3
+  draws the section's bias gate charge from the shared bias lines, so outp carries a
+  disturbance for a few periods; outp is not specified with order3 high.
+- In third-order mode out3 is valid from the end of phase 1, so a following stage may
+  sample it at the falling clk edge or during phase 2.
