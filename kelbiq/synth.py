@@ -1,4 +1,6 @@
 import argparse
+import copy
+import functools
 import itertools
 import json
 import math
@@ -563,6 +565,13 @@ def mode_units(units, units3):
 
 
 def synthesis(fs=FS, fc=FC):
+    """The whole synthesis. The third-order search takes about half a minute, so a process
+    computes it once for each fs and fc."""
+    return copy.deepcopy(_synthesis(fs, fc))
+
+
+@functools.lru_cache(maxsize=None)
+def _synthesis(fs, fc):
     found = search(fs, fc)
     third = third_order(found["units"], fs, fc)
     third["mode_units"] = mode_units(found["units"], third["units"])
