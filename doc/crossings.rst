@@ -233,3 +233,98 @@ and ``build/crossings_top_ff_hot_low``). The design was that of commit c5d8f03, 
 
 Both cases meet every row with wide margins. ss_rc_low and ff_rc_high were not run on
 the top.
+
+Third-order mode at the crossings
+---------------------------------
+
+The third-order tone, sweep and start-up and the loop bench in both orders ran once at the
+four crossings, on the schematic of every block, the first integrator included (one run of
+``make crossings JOBS=7`` into ``build/crossings``, the design of this commit's parent).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_cold
+     - ff_hot_low
+     - ss_rc_low
+     - ff_rc_high
+     - Row
+   * - tone at out3 against H3(z) (%)
+     - not finished
+     - 0.198
+     - 0.201
+     - 0.165
+     - function3, at most 5
+   * - THD at out3, 0.8 Vppd (dB)
+     - not finished
+     - -89.1
+     - -91.7
+     - -98.7
+     - thd3, at most -60
+   * - periods from the order3 edge to 1 % of the settled tone
+     - not finished
+     - 11
+     - 11
+     - 11
+     - mode_change, at most 40
+   * - gain at 100 kHz (dB)
+     - -0.012
+     - -0.013
+     - -0.018
+     - -0.014
+     - gain3_100k, within 0.3
+   * - -3 dB frequency (MHz)
+     - 0.9976
+     - 0.9973
+     - 0.9976
+     - 0.9975
+     - f3db3, 0.97 to 1.03
+   * - loss at 4 MHz (dB)
+     - 68.5
+     - 68.7
+     - 68.4
+     - 68.6
+     - atten3_4m, at least 50
+   * - start-up in third-order mode (us)
+     - 1.41
+     - 1.41
+     - 1.41
+     - 1.20
+     - startup3, at most 5
+   * - tone at out3 after power-up against H3(z) (%)
+     - 0.277
+     - 0.377
+     - 0.334
+     - 0.321
+     - startup3_function, at most 5
+   * - OTA phase margin, least over every OTA and state of both orders (deg)
+     - 68.5
+     - 70.7
+     - 70.8
+     - 72.9
+     - ota_pm, at least 60
+   * - the same over the second-order states alone (deg)
+     - 74.4
+     - 78.2
+     - 79.9
+     - 80.4
+     -
+
+The least margin at every crossing is the section's OTA holding in phase 2, where Bs alone
+closes its loop. The second-order start-up at the crossings read 1.31, 1.31, 1.36 and
+1.11 us in the same run.
+
+The third-order tone at ff_cold did not finish: signoff stopped it at its 60-minute
+time-out, after 56 CPU minutes, so that crossing has no tone3 figures. Several other runs of
+the fast crossings also cost far more CPU than the same benches at the locked corners: the
+third-order tone took 564 s at ff_hot_low and 1271 s at ff_rc_high, against 244 s at
+ss_rc_low, and the sweep 1208 s at ff_hot_low and 2315 s at ff_rc_high, against 293 s at
+ss_rc_low and 489 s at ff_cold. At the locked corners, with the drawn first integrator
+extracted, the same benches took 252 to 285 s (tone3) and 306 to 489 s (sweep3) in
+single ``signoff sim`` runs. A 4 us copy of the tone at ff_cold (schematic first integrator, as in
+this run) needed 1.7 times the solver iterations of a copy at ff_hot with the drawn first
+integrator extracted (56,472 against 32,944, ``.options acct``), with 15 % more time
+points, so the solver works harder there, and the run's cost grows with its length. The cause was not found. The figures of the runs that finished stay close to those
+at the locked corners.
+
