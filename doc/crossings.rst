@@ -193,11 +193,11 @@ error of the drawn array and its wiring, not mismatch. On the schematic it read 
 The top at the crossings
 ------------------------
 
-The top's start-up with tmode open and the ratio bench, both with the kit-cell sequencer
-and the drawn first integrator extracted, ran once at the two fast crossings (``signoff sim
-benches/blocks/top.toml startup_top ratio``, run folders ``build/crossings_top_ff_cold``
-and ``build/crossings_top_ff_hot_low``). The design was that of commit c5d8f03, with the
-206-transistor phase generator and the first integrator as redrawn.
+The top's start-up with tmode and order3 open and the ratio bench, both with the kit-cell
+sequencer and the drawn first integrator extracted, ran once at the two fast crossings
+(``signoff sim benches/blocks/top.toml startup_top ratio``, run folder
+``build/crossings_top``). The design was that of commit c2e74f4, with the section and the
+order3 pin.
 
 .. list-table::
    :header-rows: 1
@@ -207,28 +207,32 @@ and ``build/crossings_top_ff_hot_low``). The design was that of commit c5d8f03, 
      - ff_hot_low
      - Row
    * - start-up of both common modes (us)
-     - 1.306
+     - 1.307
      - 1.304
      - at most 5
    * - tone after power-up against H(z)
-     - 0.361 %
-     - 0.420 %
+     - 0.374 %
+     - 0.436 %
      - startup_function, at most 5 %
    * - open tmode, highest level once the supply is up
-     - 6.5 mV
-     - 10.8 mV
+     - 6.6 mV
+     - 10.7 mV
+     -
+   * - open order3, highest level once the supply is up
+     - 5.0 mV
+     - 9.2 mV
      -
    * - supply power of the top over the tone
-     - 2.863 mW
-     - 2.581 mW
+     - 2.876 mW
+     - 2.590 mW
      -
    * - ratio_int1, G/D from the test-mode reading
-     - -0.270 %
-     - -0.304 %
+     - -0.279 %
+     - -0.309 %
      - within 1 %
    * - ratio_int2, J/B from the test-mode reading
-     - +0.209 %
-     - +0.094 %
+     - +0.120 %
+     - +0.015 %
      - within 1 %
 
 Both cases meet every row with wide margins. ss_rc_low and ff_rc_high were not run on
@@ -239,7 +243,7 @@ Third-order mode at the crossings
 
 The third-order tone, sweep and start-up and the loop bench in both orders ran once at the
 four crossings, on the schematic of every block, the first integrator included (one run of
-``make crossings JOBS=7`` into ``build/crossings``, the design of this commit's parent).
+``make crossings JOBS=7`` into ``build/crossings``, the design of commit c2e74f4).
 
 .. list-table::
    :header-rows: 1

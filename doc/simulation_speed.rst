@@ -314,3 +314,79 @@ its wall time (831 s) is within the 18 minutes aimed at. The clean-clone CI run 
 changed only the flow script's handling of an untimed slack and the documents, took 891 s
 and 95 CPU minutes (92.7 of them ngspice), about 53 % of the old sign-off. The miss is
 listed as ``ci_time`` in ``signoff/pending``.
+
+Third-order mode
+----------------
+
+The clean-clone CI run of c2e74f4, with the third-order mode, took 2475 s of wall time on 8
+cores and 254 CPU minutes, 253.6 of them ngspice analysis time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU minutes
+   * - tone (4 corners, 8 mismatch samples)
+     - 12
+     - 56.3
+   * - sweep
+     - 4
+     - 33.5
+   * - startup_top (top)
+     - 4
+     - 28.1
+   * - sweep3
+     - 4
+     - 25.0
+   * - tone3
+     - 4
+     - 22.2
+   * - ratio (top)
+     - 4
+     - 20.7
+   * - startup (core, 4 corners, 8 mismatch samples)
+     - 12
+     - 19.9
+   * - model (two transients a corner)
+     - 8
+     - 18.5
+   * - f_extra_unit fault, model bench
+     - 8
+     - 12.6
+   * - startup3
+     - 4
+     - 7.3
+   * - a3_on_wrong_line fault, tone at tt
+     - 1
+     - 3.4
+   * - j_uncrossed fault, tone at tt
+     - 1
+     - 3.0
+   * - loop, noise and sequencer_power, models configuration
+     - 9
+     - 1.3
+   * - loop, first integrator's configuration
+     - 4
+     - 1.7
+
+Every bench of the second-order mode costs about twice what it did in the CI run of
+c5d8f03 (a tone 4.7 CPU minutes a run against 2.0, a sweep 8.4 against 3.3), although its
+time points hardly changed (25,962 against 25,493 for a tone at tt). Each point costs more
+because the core now evaluates about 140 more transistors at every point: the section's 77,
+the 32 of INT2's mode switches and 30 more in the phase generator. Two 3 us copies of the
+tone at tt, run side by side (``build/mine/prof``, ``.options acct``), took 25,057 and
+24,713 solver iterations with and without the section, and 42.7 and 32.7 s of CPU, so the
+section alone adds about 30 % a point although it is off. Running eight jobs at once costs
+each run more again: the single runs of the third-order tone at the locked corners took 252
+to 285 s, and the same runs in CI 287 to 389 s.
+
+The mode was held to what it needs: the mode change is read inside the third-order tone, the
+mode's fault aims at function_tt (one run at tt), the section's four branches share one
+right-plate node and its two switches on each side, and the test suite computes the
+synthesis once a process (157 s of pytest down to 56 s). The sign-off still misses the 30
+minutes budgeted for it, and ``signoff/pending`` lists the miss as ``ci_time``.
+
+Some crossings ran far slower than the locked corners (``doc/crossings.rst``); CI runs no
+crossing.
+

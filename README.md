@@ -96,71 +96,80 @@ section branch is parked, so out3 holds.
 
 ## Results
 
-Every figure in the table comes from one run, the clean-clone CI run of commit c5d8f03
-(`.ci/run`, one `signoff run signoff/kelbiq.toml`). The core holds Magic's extraction of
-the drawn first integrator (fingers joined, every capacitor kept) and the other blocks as
-schematics. The ratio bench and the start-up with tmode open simulate the top, with the
-sequencer as the kit's cell transistors. The model rows come from the model bench of the
-same run, which fits the model to block simulations of the extracted core at each corner,
-and the logic and flow rows from its logic and flow benches. The typical column is tt
-(1.8 V, 27 C). The worst column is the worst of tt, ss_cold (1.7 V, -40 C), ss_hot
-(1.7 V, 85 C) and ff_hot (1.9 V, 85 C), with resistors and capacitors high at ss and low
-at ff.
+Every figure in the tables comes from one run, the clean-clone CI run of commit c2e74f4
+(`.ci/run`, one `signoff run signoff/kelbiq.toml`, 2475 s of wall time). The core holds
+Magic's extraction of the drawn first integrator (fingers joined, every capacitor kept) and
+the other blocks, the section among them, as schematics. The ratio bench and the start-up
+with tmode and order3 open simulate the top, with the sequencer as the kit's cell
+transistors. The model rows come from the model bench of the same run, which fits the model
+to block simulations of the extracted core at each corner, and the logic and flow rows from
+its logic and flow benches. The typical column is tt (1.8 V, 27 C). The worst column is the
+worst of tt, ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 85 C) and ff_hot (1.9 V, 85 C), with
+resistors and capacitors high at ss and low at ff. The second-order rows are the
+specification's, on outp/outn with order3 low; the third-order rows are the project's, on
+out3p/out3n with order3 high.
 
-| row | limit | tt | worst | source |
-|---|---|---|---|---|
-| function_tt, tone error against H(z) at 546.875 kHz | at most 5 % | 0.24 % | | extracted |
-| function, the same at every corner | at most 5 % | 0.24 % | 0.25 %, ss_hot | extracted |
-| gain_100k, passband gain at 100 kHz | within 0.3 dB of 0 dB | -0.008 dB | -0.011 dB, ss_cold | extracted |
-| f3db, -3 dB frequency | 0.97 to 1.03 MHz | 0.9968 MHz | 0.9967 MHz, ss_hot | extracted |
-| atten_4m, attenuation at 4 MHz | at least 34 dB | 39.09 dB | 39.09 dB, tt | extracted |
-| thd, 0.8 Vppd at 546.875 kHz | at most -60 dB | -97.2 dB | -80.6 dB, ss_cold | extracted |
-| thd_mismatch, 8 seeded samples at tt | at most -60 dB | | -92.4 dB, sample 7 | extracted |
-| ota_pm, least over both OTAs, all four switch states | at least 60 deg | 78.2 deg | 73.6 deg, ff_hot | extracted |
-| ratio_int1, G/D from the test-mode reading | within 1 % | -0.26 % | -0.29 %, ff_hot | extracted, top |
-| ratio_int2, J/B from the test-mode reading | within 1 % | +0.09 % | +0.17 %, ff_hot | extracted, top |
-| power, supply power of the core | at most 7.2 mW | 2.71 mW | | extracted |
-| startup, common modes settled after a 1 us ramp | at most 5 us | 1.20 us | 1.40 us, ss_cold | extracted |
-| startup_function (project row), tone at 937.5 kHz against H(z) after power-up with tmode open | at most 5 % | 0.35 % | 0.40 %, ff_hot | extracted, top |
-| sequencer_power (project row), sequencer and pull-down in normal mode at 10 MHz | at most 200 uW | 3.15 uW | | kit cells |
-| noise (stretch), 10 kHz to 1 MHz, estimate from .noise | at most 250 uVrms | 197 uVrms | 233 uVrms, ff_hot | extracted |
-| offset (reported), output offset before trim | none | | -11.4 to +9.1 mV, mean plus or minus 3 sigma of 8 samples at tt | extracted |
-| model_agree, model f-3dB against the transistors' | within 2 % | +0.10 % | +0.14 %, ff_hot | model |
-| thd_model, 4096 samples at 544.43 kHz | at most -60 dB | -97.3 dB | -90.3 dB, ss_hot | model |
-| logic_bench, failed checks of the sequencer bench | 0 | 0 | | RTL in Icarus |
-| logic_reset, unknown outputs after reset | 0 | 0 | | RTL in Icarus |
-| flow_route, route violations and unrouted nets | 0 | 0 | | OpenROAD flow |
-| flow_setup, worst setup slack, slow and fast, 5 % derate | at least 0 ns | 4.92 ns | | OpenROAD flow |
-| flow_hold, worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.155 ns | | OpenROAD flow |
+| figure | limit | second-order tt | worst | third-order tt | worst | source |
+|---|---|---|---|---|---|---|
+| tone error against the synthesised H(z) or H3(z) at 546.875 kHz (function_tt, function; function3) | at most 5 % | 0.25 % | 0.27 %, ss_hot | 0.24 % | 0.26 %, ss_hot | extracted |
+| gain at 100 kHz (gain_100k; gain3_100k) | within 0.3 dB of 0 dB | -0.009 dB | -0.011 dB, ss_cold | -0.021 dB | -0.023 dB, ss_hot | extracted |
+| -3 dB frequency (f3db; f3db3) | 0.97 to 1.03 MHz | 0.9969 MHz | 0.9965 MHz, ff_hot | 0.9972 MHz | 0.9970 MHz, ff_hot | extracted |
+| loss at 4 MHz (atten_4m; atten3_4m) | at least 34 dB; at least 50 dB | 39.08 dB | 39.08 dB, tt | 68.92 dB | 68.88 dB, ss_cold | extracted |
+| THD, 0.8 Vppd at 546.875 kHz (thd; thd3) | at most -60 dB | -97.4 dB | -79.7 dB, ss_cold | -100.9 dB | -82.6 dB, ss_cold | extracted |
+| thd_mismatch, 8 seeded samples at tt | at most -60 dB | | -91.8 dB, sample 3 | | | extracted |
+| ota_pm, least over every OTA and switch state of the order | at least 60 deg | 78.1 deg | 73.7 deg, ff_hot | 71.2 deg | 70.2 deg, ff_hot | extracted |
+| ratio_int1, G/D from the test-mode reading | within 1 % | -0.26 % | -0.30 %, ff_hot | | | extracted, top |
+| ratio_int2, J/B from the test-mode reading | within 1 % | +0.03 % | +0.05 %, ff_hot | | | extracted, top |
+| power of the core (power; power3) | at most 7.2 mW | 2.72 mW | | 3.92 mW | | extracted |
+| startup, common modes settled after a 1 us ramp (startup; startup3) | at most 5 us | 1.21 us | 1.33 us, ss_cold | 1.21 us | 1.32 us, ss_cold | extracted |
+| tone after power-up against H(z) or H3(z) (startup_function with tmode and order3 open, on the top; startup3_function) | at most 5 % | 0.36 % | 0.41 %, ff_hot | 0.43 % | 0.48 %, ff_hot | extracted, top for second order |
+| mode_change, periods from the order3 edge until out3 is within 1 % of its settled tone | at most 40 | | | 11 | 11, every corner | extracted |
+| sequencer_power, sequencer and both pull-downs in normal mode at 10 MHz | at most 200 uW | 3.48 uW | | | | kit cells |
+| noise (stretch), 10 kHz to 1 MHz, estimate from .noise | at most 250 uVrms | 198 uVrms | 234 uVrms, ff_hot | | | extracted |
+| offset (reported), output offset before trim | none | | -9.2 to +9.1 mV, mean plus or minus 3 sigma of 8 samples at tt | | | extracted |
+| model_agree, model f-3dB against the transistors' | within 2 % | +0.12 % | +0.17 %, ff_hot | | | model |
+| thd_model; thd3_model (stretch), 4096 samples at 544.43 kHz | at most -60 dB | -97.0 dB | -90.6 dB, ss_hot | -98.0 dB | -95.0 dB, ss_hot | model |
+| logic_bench, failed checks of the sequencer bench | 0 | 0 | | | | RTL in Icarus |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | | RTL in Icarus |
+| flow_route, route violations and unrouted nets | 0 | 0 | | | | OpenROAD flow |
+| flow_setup, worst setup slack, slow and fast, 5 % derate | at least 0 ns | 4.14 ns | | | | OpenROAD flow |
+| flow_hold, worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.141 ns | | | | OpenROAD flow |
 
-In the same run the top drew 2.715 mW at tt over the start-up bench's tone, sequencer and
-pull-down included. The drawn first integrator on its own (`signoff run
-signoff/int1.toml`, the cell loaded by the schematic second integrator) gave ota_pm of
-78.2 deg at tt and 73.6 deg at ff_hot, on Magic's netlist with one device a finger, and
-ended SIGNOFF PASS. The planted faults were caught as follows: j_uncrossed read 59.6 % on
-function_tt, f_extra_unit 5.13 to 5.22 % on model_agree, short_accumulate 1858 failures
-on logic_bench, and g_sum_on_v1 failed LVS. The clock_port_renamed fault was not counted
-in that run, because the flow script then exited with an error instead of printing a
-failing slack (`doc/failures/unclocked_flow_passed.rst`). In the clean-clone CI run of
-9c4484f, which ran the same circuits and benches and gave the same figures, it failed
-flow_setup at -100 ns.
+The second-order margins did not move with the mode: before it, the CI run of c5d8f03 read
+0.24 % (function), -97.2 and -80.6 dB (THD, tt and ss_cold) and 2.71 mW. The section
+draws only leakage in second-order mode. A scratch run of the second-order tone at ss_cold
+with the section removed (``build/mine/bis``, extracted first integrator, with the small
+mode switches that were later replaced) drew 2.4737 mW, against 2.4783 mW with the section
+off, so the section costs 4.7 uW there, 0.4 % of the 1.10 mW that it draws when on (the
+third-order tone of the same design at ss_cold, ``build/mine/tone3_ss_cold_e``). The top drew
+2.723 mW at tt over the start-up bench's tone. The drawn first integrator on its own
+(`signoff run signoff/int1.toml`, the cell loaded by the schematic second integrator and
+section) ended SIGNOFF PASS in the same CI run. The planted faults were caught as follows:
+j_uncrossed read 59.6 % and a3_on_wrong_line (the third-order A units left in by the
+wrong mode line) 17.3 % on function_tt, f_extra_unit 5.14 to 5.25 % on model_agree,
+short_accumulate 1858 failures on logic_bench, clock_port_renamed -100 ns on flow_setup,
+and g_sum_on_v1 failed LVS.
 
-The margins kept at the worst corner are 73.6 deg of phase margin (aim at least 65), THD
-of -80.6 dB (aim at most -70), f-3dB within 0.33 % of 1.00 MHz and gain at 100 kHz within
-0.011 dB. The first integrator's ratio reads 0.14 % lower drawn than on the schematic at
-tt (`signoff sim` runs of the ratio bench, see Layout), against 0.40 % before the cell was
-redrawn.
+Against the aims at the worst corner: the phase margin is 70.2 deg (aim at least 65), set
+by the section's OTA holding in phase 2, and the integrators keep 73.7 deg. THD is -79.7 dB
+in second-order and -82.6 dB in third-order mode (aim at most -70), f-3dB sits within
+0.35 % of 1.00 MHz in the second-order mode and 0.30 % in the third (aim 1 %), and the
+third-order loss at 4 MHz is at least 68.9 dB (aim 55). In the synthesis the rounded set
+gives 67.8 dB. With the multi-tone's 4 MHz tone removed, its bin read 77.3 dB below its
+level with the tone in (sweep3 at tt, ``build/mine/z4``), so the passband tones' products
+do not set the figure.
 
 The ota_pm and noise figures come from the loop and noise benches holding the transistor
-phase generator in each state. The noise estimate shapes each phase's sampled noise by the
-charge equations' noise transfer. For comparison, switch kT/C alone with 50 fF units gives
-109 uVrms at 27 C by hand (four samplings of G and C into D, and of A, F and J into B,
-each period, shaped the same way).
+phase generator in each state. The loop bench runs every state in each order, and in
+second-order mode the section has no loop to judge, because its bias is off. The noise
+estimate shapes each phase's sampled noise by the charge equations' noise transfer. For
+comparison, switch kT/C alone with 50 fF units gives 109 uVrms at 27 C by hand.
 
-The block benches, the loop bench, start-up and one tone ran at the crossings beyond the
-locked corners, the top's start-up and the ratio bench at ff_cold and ff_hot_low, and the
-loop margin and ratio readings over the 8 mismatch samples, all outside CI
-(`doc/crossings.rst`). The open items and their reasons are in `signoff/pending`.
+The block benches, the loop bench, start-up and the third-order benches ran at the
+crossings beyond the locked corners, and the top's start-up and the ratio bench at ff_cold
+and ff_hot_low, all outside CI (`doc/crossings.rst`). The third-order tone at ff_cold did
+not finish within its time-out there. The open items and their reasons are in
+`signoff/pending`.
 
 ## Layout
 
@@ -296,8 +305,10 @@ breaks the exact synthesis.
 
 ## Use
 
-`make` netlists the leaf cells, synthesises the capacitor set and runs the tone and
-sweep benches at typical. `make layout` draws the first integrator with Magic into
+`make` netlists the leaf cells, synthesises the capacitor sets of both modes and runs the
+tone and sweep benches at typical. The third-order benches are `benches/tone3.sp` (the
+tone with order3 rising 2 ns after the rising edge of period 20, the record 40 periods
+later), `benches/sweep3.sp` and `benches/startup3.sp`. `make layout` draws the first integrator with Magic into
 `build/layout/`, and `make extracted` extracts it and joins each transistor's fingers
 for the models configuration. `make sequencer` synthesises the test sequencer onto the
 kit's cells for the top, `make logic` runs its Icarus benches and `make flow` the stock
@@ -310,14 +321,14 @@ and ratio benches among them) and the mismatch spread through `signoff sim`, out
 `make check` runs the Python tests and `signoff run` on every configuration in
 `signoff/`, the two side by side. `.ci/run` installs what the checks use, calls `make
 check`, and prints the ngspice CPU minutes of each bench (`python3 -m kelbiq.cost`) and
-its own wall and CPU time. The clean-clone CI run of c5d8f03 took 831 s of wall time on
-8 cores and 91 CPU minutes, 88 of them in ngspice (`doc/simulation_speed.rst`).
+its own wall and CPU time. The clean-clone CI run of c2e74f4 took 2475 s of wall time on
+8 cores and 254 CPU minutes, nearly all of them in ngspice (`doc/simulation_speed.rst`).
 
 The project needs these tools on the machine: ngspice, xschem, Magic, yosys, Icarus
 Verilog, OpenROAD with its flow scripts under `FLOW_HOME`, the SKY130 kit under
 `PDK_ROOT`, Python 3 with numpy, scipy and pytest, and `signoff`, the sign-off command.
-Only a `signoff run` whose last line is SIGNOFF PASS is signed off. The clean-clone CI run of 9c4484f (891 s of wall time,
-95 CPU minutes) ended SIGNOFF PASS on both configurations, `signoff/int1.toml` and
-`signoff/kelbiq.toml`, with every row met and every planted fault caught. The run of
-c5d8f03 before it met every row but failed on the clock_port_renamed fault.
+Only a `signoff run` whose last line is SIGNOFF PASS is signed off. The clean-clone CI run
+of c2e74f4 ended SIGNOFF PASS on both configurations, `signoff/int1.toml` and
+`signoff/kelbiq.toml`, with every row met and every planted fault caught, but it took
+longer than the 30 minutes that the sign-off is budgeted.
 Anything not met yet is listed, with its reason, in `signoff/pending`.

@@ -79,76 +79,86 @@ breaks the exact synthesis and the loss at 4 MHz.
 
 ## Characteristics
 
-The limits are the specification's. Every transistor figure comes from one run, the
-clean-clone CI run of commit c5d8f03, with Magic's extraction of the drawn first
-integrator in the core and the other blocks as schematics. Its ratio bench and its
-start-up with tmode open run the top, with the sequencer as the kit's cell transistors.
-The model's THD and agreement come from the model bench of the same run. The model's gain,
-corner and loss are read off its response from `make model`, whose model bench gave the
-same fitted parameters and THD as CI's.
+The limits are the specification's, and the third-order rows are the project's. Every
+transistor figure comes from one run, the clean-clone CI run of commit c2e74f4, with
+Magic's extraction of the drawn first integrator in the core and the other blocks, the
+section among them, as schematics. Its ratio bench and its start-up with tmode and order3
+open run the top, with the sequencer as the kit's cell transistors. The model rows come
+from the model bench of the same run.
 
 Corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 85 C) and ff_hot
 (1.9 V, 85 C), with resistors and capacitors high at ss and low at ff.
 
 | row | limit |
 |---|---|
-| gain at 100 kHz | 0 dB within 0.3 dB |
-| -3 dB frequency | 1.00 MHz within 3 % |
-| attenuation at 4 MHz | at least 34 dB |
-| THD at 546.875 kHz, 0.8 Vppd | at most -60 dB |
+| gain at 100 kHz, either order | 0 dB within 0.3 dB |
+| -3 dB frequency, either order | 1.00 MHz within 3 % |
+| attenuation at 4 MHz | at least 34 dB; at least 50 dB in third-order mode |
+| THD at 546.875 kHz, 0.8 Vppd, either order | at most -60 dB |
 | OTA phase margin | at least 60 deg |
 | capacitor ratio reading, both integrators | within 1 % of design |
-| supply power at tt | at most 7.2 mW |
-| start-up | at most 5 us |
+| supply power at tt, either order | at most 7.2 mW |
+| start-up, either order | at most 5 us |
+| periods from an order3 edge to out3 within 1 % of its settled tone | at most 40 |
 | model against transistors, -3 dB frequency | within 2 % |
-| model THD, 4096 samples at 544.43 kHz | at most -60 dB |
+| model THD, 4096 samples at 544.43 kHz, either order | at most -60 dB |
 | output noise 10 kHz to 1 MHz (estimate from .noise, stretch) | at most 250 uVrms |
 
 | figure | source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| tone error against H(z) at 546.875 kHz (%) | extracted | 0.24 | 0.24 | 0.25 | 0.23 |
-| gain at 100 kHz (dB) | extracted | -0.008 | -0.011 | -0.010 | -0.006 |
-| gain at 100 kHz (dB) | model | -0.007 | -0.007 | -0.008 | -0.007 |
-| -3 dB frequency (MHz) | extracted | 0.9968 | 0.9972 | 0.9967 | 0.9968 |
-| -3 dB frequency (MHz) | model | 0.9966 | 0.9965 | 0.9963 | 0.9966 |
-| attenuation at 4 MHz (dB) | extracted | 39.09 | 39.09 | 39.13 | 39.20 |
-| attenuation at 4 MHz (dB) | model | 39.19 | 39.19 | 39.19 | 39.18 |
-| THD at 546.875 kHz, 0.8 Vppd (dB) | extracted | -97.2 | -80.6 | -90.0 | -87.1 |
-| THD at 544.43 kHz, 4096 samples, 0.8 Vppd (dB) | model | -97.3 | -106.4 | -90.3 | -97.8 |
-| OTA phase margin, least state (deg) | extracted | 78.2 | 81.5 | 83.3 | 73.6 |
-| G/D reading error (%) | extracted, top | -0.26 | -0.23 | -0.25 | -0.29 |
-| J/B reading error (%) | extracted, top | +0.09 | -0.03 | -0.01 | +0.17 |
-| start-up after a 1 us ramp (us) | extracted | 1.20 | 1.40 | 1.16 | 1.30 |
-| tone against H(z) after power-up with tmode open (%) | extracted, top | 0.35 | 0.30 | 0.37 | 0.40 |
-| output noise 10 kHz to 1 MHz, .noise estimate (uVrms) | extracted | 197 | 158 | 206 | 233 |
-| model f-3dB against transistors (%) | model | +0.10 | +0.06 | +0.08 | +0.14 |
+| tone error against H(z) at 546.875 kHz (%) | extracted | 0.25 | 0.25 | 0.27 | 0.26 |
+| gain at 100 kHz (dB) | extracted | -0.009 | -0.011 | -0.010 | -0.007 |
+| -3 dB frequency (MHz) | extracted | 0.9969 | 0.9970 | 0.9968 | 0.9965 |
+| attenuation at 4 MHz (dB) | extracted | 39.08 | 39.12 | 39.13 | 39.14 |
+| THD at 546.875 kHz, 0.8 Vppd (dB) | extracted | -97.4 | -79.7 | -88.0 | -96.3 |
+| THD at 544.43 kHz, 4096 samples, 0.8 Vppd (dB) | model | -97.0 | -105.0 | -90.6 | -97.3 |
+| OTA phase margin, least state of second-order mode (deg) | extracted | 78.1 | 81.8 | 83.1 | 73.7 |
+| OTA phase margin, least state of third-order mode (deg) | extracted | 71.2 | 71.7 | 73.4 | 70.2 |
+| G/D reading error (%) | extracted, top | -0.26 | -0.22 | -0.25 | -0.30 |
+| J/B reading error (%) | extracted, top | +0.03 | -0.03 | -0.04 | +0.05 |
+| start-up after a 1 us ramp (us) | extracted | 1.21 | 1.33 | 1.16 | 1.30 |
+| tone against H(z) after power-up with tmode and order3 open (%) | extracted, top | 0.36 | 0.31 | 0.39 | 0.41 |
+| output noise 10 kHz to 1 MHz, .noise estimate (uVrms) | extracted | 198 | 159 | 207 | 234 |
+| model f-3dB against transistors (%) | model | +0.12 | +0.05 | +0.09 | +0.17 |
+| third-order tone error against H3(z) at 546.875 kHz (%) | extracted | 0.24 | 0.25 | 0.26 | 0.25 |
+| third-order gain at 100 kHz (dB) | extracted | -0.021 | -0.021 | -0.023 | -0.019 |
+| third-order -3 dB frequency (MHz) | extracted | 0.9972 | 0.9976 | 0.9972 | 0.9970 |
+| third-order loss at 4 MHz (dB) | extracted | 68.92 | 68.88 | 69.34 | 69.25 |
+| third-order THD at 546.875 kHz, 0.8 Vppd at out3 (dB) | extracted | -100.9 | -82.6 | -95.7 | -93.3 |
+| third-order THD at 544.43 kHz, 4096 samples (dB) | model | -98.0 | -106.7 | -95.0 | -99.1 |
+| third-order -3 dB frequency (MHz) | model | 0.9981 | 0.9980 | 0.9979 | 0.9981 |
+| periods from the order3 edge to 1 % of out3's settled tone | extracted | 11 | 11 | 11 | 11 |
+| third-order start-up after a 1 us ramp (us) | extracted | 1.21 | 1.32 | 1.20 | 1.31 |
+| third-order tone against H3(z) after power-up (%) | extracted | 0.43 | 0.42 | 0.47 | 0.48 |
 
-Offset before trim (start-up bench on the core, 8 seeded mismatch samples at tt, same CI
-run): -11.4 to +9.1 mV, mean plus or minus 3 sigma. The filter has no trim.
-
-| supply power at tt | figure | source |
+| supply power | figure | source |
 |---|---|---|
-| core, tone at 546.875 kHz | 2.71 mW | extracted, tone bench |
-| top, start-up bench's tone at 937.5 kHz | 2.715 mW | extracted, start-up bench on the top |
-| sequencer and tmode pull-down, normal mode at 10 MHz | 3.15 uW (at most 200 uW) | sequencer as kit cells, sequencer_power bench |
+| core, second-order tone at 546.875 kHz, tt | 2.72 mW | extracted, tone bench |
+| core, third-order tone at 546.875 kHz, tt | 3.92 mW | extracted, third-order tone bench |
+| core, third-order tone, ss_cold to ff_hot | 3.58 to 4.27 mW | extracted, third-order tone bench |
+| top, start-up bench's tone at 937.5 kHz, tt | 2.723 mW | extracted, start-up bench on the top |
+| sequencer and both pull-downs, normal mode at 10 MHz, tt | 3.48 uW (at most 200 uW) | sequencer as kit cells, sequencer_power bench |
 
-All three come from the same CI run.
+The section draws about 1.1 mW when on. In second-order mode it drew 4.7 uW in a scratch
+run at ss_cold (the README gives the runs).
 
 | model parameters, fitted by the model bench (extracted core) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| INT1 OTA gain at zero output, least over the swing (dB) | 71.2, 70.6 | 70.4, 70.4 | 69.5, 68.5 | 71.1, 70.6 |
-| INT2 OTA gain at zero output, least over the swing (dB) | 70.5, 70.3 | 69.7, 69.7 | 69.2, 68.9 | 70.8, 70.5 |
-| INT1 settled fraction at a 0.2 V step | 1.00000 | 1.00000 | 1.00000 | 1.00000 |
-| INT2 settled fraction at a 0.1 V step | 0.99999 | 0.99998 | 0.99998 | 1.00000 |
+| INT1 OTA gain at zero output, least over the swing (dB) | 71.1, 70.6 | 70.4, 70.4 | 69.5, 68.5 | 71.1, 70.6 |
+| INT2 OTA gain at zero output, least over the swing (dB) | 70.5, 70.3 | 69.7, 69.7 | 69.2, 68.9 | 70.6, 70.4 |
+| INT1 settled fraction at a 0.2 V step | 1 | 1 | 1 | 1 |
+| INT2 settled fraction at a 0.1 V step | 1 | 1 | 1 | 1 |
 
-The first integrator's settling fit leaves no unsettled fraction at a 0.2 V step at any
-corner, and the printed figure is held at 1.
+The settling fits leave no unsettled fraction at these steps at any corner, and the printed
+figures are held at 1. The model's section takes INT2's fitted terms, because it is the
+same OTA and CMFB with a similar load (`doc/model.rst`).
 
-The test sequencer routed through the stock OpenROAD flow on sky130hd has 76 cells
-(829.5 um2 without taps and fill), no route violation, 4.92 ns of setup slack and
-0.155 ns of hold slack, the worst of the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C,
+The test sequencer routed through the stock OpenROAD flow on sky130hd has 80 cells
+(887.1 um2 without taps and fill), no route violation, 4.14 ns of setup slack and
+0.141 ns of hold slack, the worst of the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C,
 1.95 V) corners with a 5 % derate at a 10 MHz clock. Its RTL passes its Icarus bench
-with no failure and its reset test with no unknown output (logic and flow benches of the clean-clone CI run of commit c5d8f03).
+with no failure and its reset test with no unknown output (logic and flow benches of the
+clean-clone CI run of commit c2e74f4).
 
 ## Plots
 
