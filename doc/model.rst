@@ -231,7 +231,7 @@ figures.
 Results
 -------
 
-One ``signoff sim`` of the bench at each locked corner (``--samples 0``), with the drawn
+The model bench of the clean-clone CI run of c2e74f4, at each locked corner, with the drawn
 first integrator's extraction in the core:
 
 .. list-table::
@@ -243,58 +243,61 @@ first integrator's extraction in the core:
      - ss_hot
      - ff_hot
    * - INT1 gain at zero, least over +-0.7 V (dB)
-     - 71.2, 70.6
+     - 71.1, 70.6
      - 70.4, 70.4
      - 69.5, 68.5
      - 71.1, 70.6
    * - INT2 gain at zero, least over +-0.45 V (dB)
      - 70.5, 70.3
-     - 69.8, 69.8
-     - 69.2, 68.9
-     - 70.8, 70.5
-   * - INT1 settled fraction of a 0.2 V step
-     - 0.99961
-     - 0.99964
-     - 0.99966
-     - 0.99960
-   * - INT2 settled fraction of a 0.1 V step
-     - 0.999994
-     - 0.99998
-     - 0.99998
-     - 1
+     - 69.7, 69.7
+     - 69.2, 68.8
+     - 70.6, 70.4
+   * - INT1 and INT2 settled fraction of a 0.2 V and a 0.1 V step
+     - 1, 1
+     - 1, 0.999996
+     - 1, 0.999987
+     - 1, 1
    * - -3 dB frequency, model / transistors (MHz)
-     - 0.9970 / 0.9927
-     - 0.9969 / 0.9935
-     - 0.9969 / 0.9931
-     - 0.9970 / 0.9917
+     - 0.9974 / 0.9962
+     - 0.9973 / 0.9968
+     - 0.9972 / 0.9963
+     - 0.9974 / 0.9957
    * - model_agree, ``f3db_err_pct`` (%)
-     - +0.43
-     - +0.34
-     - +0.38
-     - +0.53
+     - +0.12
+     - +0.05
+     - +0.09
+     - +0.17
    * - thd_model, ``thd_db`` (dB)
-     - -97.9
-     - -107.4
-     - -90.5
-     - -98.7
+     - -97.0
+     - -105.0
+     - -90.6
+     - -97.3
+   * - thd3_model, ``thd3_db`` (dB)
+     - -98.0
+     - -106.7
+     - -95.0
+     - -99.1
+   * - third-order -3 dB frequency of the model, ``f3db3_mhz`` (MHz)
+     - 0.9981
+     - 0.9980
+     - 0.9979
+     - 0.9981
 
-The model reads high at every corner. Its capacitors are the unit counts, while the drawn
-first integrator reads its ratio about 0.5 % low (ratio_int1 in the README). Setting G and C
-of the tt parameter file 0.51 % low moves the model's -3 dB frequency by -0.55 %, which
-is about the gap.
+The model reads high by 0.05 to 0.17 %. Its capacitors are the unit counts, while the drawn
+first integrator reads its G/D ratio 0.22 to 0.30 % low (ratio_int1 in the README).
 
 The model's THD holds only the OTA's gain against level and its settling against step.
 Signal-dependent charge injection and switch resistance are not in it, so it reads well
-below the transistor tone bench (-83 dB at ss_cold).
+below the transistor tone bench (-79.7 dB at ss_cold in the same run).
 
 Planted fault
 -------------
 
-``tests/faults/f_extra_unit.patch`` draws the F array with 19 units a side instead of 18.
+``tests/faults/f_extra_unit.patch`` draws the F units that only the second-order mode
+connects with 4 units a side instead of 3, so F has 19 units instead of 18 in that mode.
 The transistors' -3 dB frequency falls by about 5 % while the model, which takes its
-capacitors from the synthesis, stays, so model_agree fails. On a scratch copy of the tree
-at tt the transistors read 0.9450 MHz (0.9927 MHz without the fault), the model 0.9970 MHz,
-and model_agree +5.50 % against its limit of 2 %.
+capacitors from the synthesis, stays, so model_agree fails. In the fault check of the
+clean-clone CI run of c2e74f4 model_agree read +5.14 to +5.25 % against its limit of 2 %.
 
 A fault in the bias was tried first and did not serve. With the vcn diode drawn longer
 than its 1 um, vcn sits high and the NMOS cascodes of both OTAs leave saturation when an

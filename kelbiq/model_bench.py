@@ -583,6 +583,7 @@ def datasheet(parameter_path, out):
         program = compile_model(work)
         places, x = response_input()
         y = run_model(program, parameter_path, x, work, "response")
+        y3 = run_model(program, parameter_path, x, work, "response3", order3=True)
         thd_y = run_model(program, parameter_path, thd_input(units), work, "thd")
 
     x_spectrum = np.fft.fft(x[RESPONSE_SETTLE:])
@@ -598,6 +599,15 @@ def datasheet(parameter_path, out):
         rows.append(f"{f:.6g},{20 * math.log10(abs(measured)):.6f},{angle:.4f},"
                     f"{20 * math.log10(abs(target)):.6f},{target_angle:.4f}")
     (out / "response.csv").write_text("\n".join(rows) + "\n")
+
+    # third-order mode
+    units3 = synth.load()["third_order"]["units"]
+    response3 = np.fft.fft(y3[RESPONSE_SETTLE:])[places] / x_spectrum[places]
+    ideal3 = synth.h_syn3(np.exp(2j * np.pi * places / RESPONSE_SAMPLES), units3)
+    rows = [note, "frequency_hz,magnitude_db,synthesis_db"]
+    rows += [f"{f:.6g},{20 * math.log10(abs(measured)):.6f},{20 * math.log10(abs(target)):.6f}"
+             for f, measured, target in zip(frequency, response3, ideal3)]
+    (out / "response3.csv").write_text("\n".join(rows) + "\n")
 
     # amplitude of each bin in dB re 1 V, floored where the record is exactly zero
     spectrum = np.abs(np.fft.rfft(thd_y[THD_SETTLE:])) / (THD_SAMPLES / 2)

@@ -610,19 +610,24 @@ def _branch_line(name, branch, value, units):
             f"{transferred:<12} {'yes' if branch['crossed'] else 'no':<8} {value:<11.6f} {units}")
 
 
+def _figure_lines(row):
+    return [
+        "",
+        f"gain at 100 kHz       {row['gain_100k_db']:+.4f} dB",
+        f"-3 dB frequency       {row['f3db_mhz']:.5f} MHz",
+        f"loss at 4 MHz         {row['atten_4m_db']:.2f} dB",
+        f"error at 546.875 kHz  {row['err_546k_pct']:.3f} %",
+    ]
+
+
 def report(result):
     lines = ["branch  from  to    kind        sampled  transferred  crossed  normalised  units"]
     for name, branch in result["branches"].items():
         lines.append(_branch_line(name, branch, result["normalised"][name], result["units"][name]))
     for name in ("B", "D"):
         lines.append(f"{name:<7} feedback of {'int2' if name == 'B' else 'int1':<43} {1.0:<11.6f} {result['units'][name]}")
-    row = result["figures"]
+    lines += _figure_lines(result["figures"])
     lines += [
-        "",
-        f"gain at 100 kHz       {row['gain_100k_db']:+.4f} dB",
-        f"-3 dB frequency       {row['f3db_mhz']:.5f} MHz",
-        f"loss at 4 MHz         {row['atten_4m_db']:.2f} dB",
-        f"error at 546.875 kHz  {row['err_546k_pct']:.3f} %",
         f"units a side          {total_units(result['units'])}",
         f"score                 {result['score']:.4f} (least share of the exact set's margin kept, "
         f"{result['search']['candidates']} candidates)",
@@ -637,14 +642,9 @@ def report(result):
     for name in ("B", "Bs"):
         lines.append(f"{name:<7} feedback of {'int2' if name == 'B' else 'sec':<43} "
                      f"{third['exact'][name]:<11.6f} {third['units'][name]}")
-    row = third["figures"]
     other = third["other_choice"]
+    lines += _figure_lines(third["figures"])
     lines += [
-        "",
-        f"gain at 100 kHz       {row['gain_100k_db']:+.4f} dB",
-        f"-3 dB frequency       {row['f3db_mhz']:.5f} MHz",
-        f"loss at 4 MHz         {row['atten_4m_db']:.2f} dB",
-        f"error at 546.875 kHz  {row['err_546k_pct']:.3f} %",
         f"section units a side  {sum(third['units'][name] for name in SECTION_UNITS)}",
         f"peak v1, v2           {third['swing']['v1']:.3f}, {third['swing']['v2']:.3f} of the input "
         f"(v1 {third['swing']['v1_second_order']:.3f} in second-order mode)",

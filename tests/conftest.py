@@ -1,5 +1,6 @@
 import json
 import pathlib
+import subprocess
 
 import pytest
 
@@ -31,3 +32,15 @@ def sweep_case(units):
 
 def case_file(name):
     return json.loads((CASES / f"{name}.json").read_text())
+
+
+def compile_with_model(folder, name, source_text):
+    """An Icarus program of a testbench and the real-number model."""
+    source = folder / f"{name}.sv"
+    source.write_text(source_text)
+    program = folder / f"{name}.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(program), str(source),
+                             str(ROOT / "model" / "kelbiq_model.sv")], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return program
+

@@ -3,6 +3,7 @@ import subprocess
 import numpy as np
 import pytest
 
+from conftest import compile_with_model
 from kelbiq import model_bench, stimulus, synth
 
 GAINS_DB = [(50.0, 70.0), (70.0, 50.0)]
@@ -71,15 +72,7 @@ def units3():
 
 @pytest.fixture(scope="module")
 def parked_program(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("parked")
-    source = folder / "parked_run.sv"
-    source.write_text(PARKED_RUN)
-    program = folder / "parked_run.vvp"
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(program), str(source),
-                             str(model_bench.ROOT / "model" / "kelbiq_model.sv")],
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return program
+    return compile_with_model(tmp_path_factory.mktemp("parked"), "parked_run", PARKED_RUN)
 
 
 @pytest.fixture(scope="module")

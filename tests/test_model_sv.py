@@ -3,6 +3,7 @@ import subprocess
 import numpy as np
 import pytest
 
+from conftest import compile_with_model
 from kelbiq import model_bench, synth
 
 # The testbench switches order3 after a given number of periods and writes x, out and out3
@@ -68,15 +69,7 @@ def units3():
 
 @pytest.fixture(scope="module")
 def mode_program(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("mode")
-    source = folder / "mode_run.sv"
-    source.write_text(MODE_RUN)
-    program = folder / "mode_run.vvp"
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(program), str(source),
-                             str(model_bench.ROOT / "model" / "kelbiq_model.sv")],
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return program
+    return compile_with_model(tmp_path_factory.mktemp("mode"), "mode_run", MODE_RUN)
 
 
 def parameter_file(folder, units, **changes):

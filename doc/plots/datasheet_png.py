@@ -49,6 +49,9 @@ def response_plot(model_folder, runs, png):
     response = read_csv(model_folder / "tt" / "response.csv")
     whole.semilogx(response["frequency_hz"], response["synthesis_db"], "k:", linewidth=1, label="H(z), rounded units")
     corner_axes.plot(response["frequency_hz"] / 1e6, response["synthesis_db"], "k:", linewidth=1)
+    third = read_csv(model_folder / "tt" / "response3.csv")
+    whole.semilogx(third["frequency_hz"], third["magnitude_db"], "k--", linewidth=1, label="model, third-order, tt")
+    corner_axes.plot(third["frequency_hz"] / 1e6, third["magnitude_db"], "k--", linewidth=1)
     whole.set_xlabel("frequency (Hz)")
     corner_axes.set_xlabel("frequency (MHz)")
     for axes in (whole, corner_axes):
