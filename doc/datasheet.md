@@ -165,23 +165,24 @@ clean-clone CI run of commit c2e74f4).
 ![Magnitude response](plots/response.png)
 
 The magnitude response from 10 kHz to 5 MHz of the model at each corner, with the
-synthesised H(z) of the rounded units dotted. The circles are the tone gains of the
-transistor record (extracted first integrator) that the model bench runs at the same
-corner, at 200 kHz, 0.8, 1.0 and 1.2 MHz. Both come from `make model`, whose runs are the
-same model bench as CI's.
+synthesised H(z) of the rounded units dotted and the model's third-order response at tt
+dashed. The circles are the tone gains of the transistor record (extracted first
+integrator) that the model bench runs at the same corner, at 200 kHz, 0.8, 1.0 and
+1.2 MHz. All come from one `make model` of the circuits of commit c2e74f4, whose model
+bench gave the same figures as the CI run.
 
 ![THD spectrum](plots/thd_spectrum.png)
 
-The model's output spectrum at ss_hot, the corner of its worst THD (-90.3 dB), for the
+The model's output spectrum at ss_hot, the corner of its worst THD (-90.6 dB), for the
 4096-sample record of 223 cycles at 544.43 kHz and 0.8 Vppd (`make model`). The model
 carries each OTA's gain against output level and settled fraction against step size. It
 has no switch charge injection, so the transistor tone at 546.875 kHz can read worse
-(-80.6 dB against the model's -106.4 dB at ss_cold, -90.0 dB against -90.3 dB at
-ss_hot).
+(-79.7 dB against the model's -105.0 dB at ss_cold, -88.0 dB against -90.6 dB at
+ss_hot, CI run of c2e74f4).
 
 ![Start-up](plots/startup.png)
 
-Power-up at tt with tmode open (start-up bench on the top, `make datasheet`, a `signoff
+Power-up at tt with tmode and order3 open (start-up bench on the top, `make datasheet`, a `signoff
 sim` run at tt outside CI of the deck that CI runs). The supply, vcm and iref ramp over
 1 us, the clock and a held tone run from the first edge, and both common modes are within
 20 mV of vcm after 1.20 us.
