@@ -108,11 +108,17 @@ def differential_include(name, points):
     return "\n".join(lines) + "\n"
 
 
+def _amplitude(peak, gain):
+    """Input amplitude for an output peak, to 12 significant digits: the last bit of a complex
+    exponential differs between CPUs' vector units, and the written cases must not."""
+    return float(f"{peak / gain:.12g}")
+
+
 # TONE
 def _tone(gain, lead_periods=0):
     """Tone that gives 0.8 Vppd at the output, with its record lead_periods later."""
     periods = lead_periods + SETTLE_PERIODS + TONE_SAMPLES + SPARE_PERIODS
-    amplitude = OUTPUT_PEAK / gain
+    amplitude = _amplitude(OUTPUT_PEAK, gain)
     x = amplitude * np.sin(2 * np.pi * TONE_BIN * np.arange(periods) / TONE_SAMPLES)
     case = {
         "comment": NOTE,
@@ -316,7 +322,7 @@ def startup_case(units=None):
     }
     if units is not None:
         gain = abs(synth.h_syn(np.exp(2j * np.pi * STARTUP_BIN / STARTUP_SAMPLES), units))
-        case["amplitude"] = STARTUP_OUTPUT_PEAK / gain
+        case["amplitude"] = _amplitude(STARTUP_OUTPUT_PEAK, gain)
     return case
 
 
