@@ -266,7 +266,7 @@ four crossings, on the schematic of every block, the first integrator included (
      - -91.7
      - -98.7
      - thd3, at most -60
-   * - periods from the order3 edge to 1 % of the settled tone
+   * - periods from the mode lines' change to 1 % of the settled tone
      - not finished
      - 11
      - 11

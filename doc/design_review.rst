@@ -9,7 +9,7 @@ added V1 to V3, a review of the layout plan added W1 to W4, and a review of the
 plan for the sequencer, the top and the model added X1 to X6, a review of the
 drawn first integrator, the sequencer, the top and the model as built added Y1 to Y13, a
 review of the third-order plan added T1 to T5, and a review of the third-order mode as
-built added Z1 to Z4. Each row gives
+built added Z1 to Z4. D1 is a fault in the documents' pin timing. Each row gives
 the failing case, how much it matters, what was changed, and the test or run that covers it now. Where
 the covering part is not built yet, the row names that part and the pending
 list carries it.
@@ -554,6 +554,13 @@ its own, but saw no netlist. Its figures were checked here where they decide a f
        77.3 dB below its level with the tone in, so the products move the
        figure by less than 0.002 dB.
      - that run, outside CI
+   * - D1
+     - outp/outn sampled in phase 1, which the datasheet allowed, while INT2
+       recharges C and F; mode_change counted from the mode lines, stated from
+       the pin.
+     - moderate
+     - Windows restated in datasheet and README.
+     - documents only
 
 Cases the reviewer worked that held: the second-order set's figures; the -3 dB point from
 bins 19 to 21 (under 0.07 % of interpolation error); order3 through both flip-flops and

@@ -270,8 +270,9 @@ def sweep(data, case, units, outputs=("outp", "outn")):
 
 
 def mode_change(data, case, outputs=("out3p", "out3n")):
-    """Periods from the order3 edge until out3, and every later sample of the record, lies
-    within 1 % of the settled tone fitted to the record."""
+    """Periods from the core's order3 edge (the mode lines' change, two rising clk edges after
+    the top's order3 pin) until out3, and every later sample of the record, lies within 1 %
+    of the settled tone fitted to the record."""
     time, clock, outp, outn = waves(data, "clk", *outputs)
     period, first = case["period"], case["settle_periods"]
     edge_period = int(round((case["mode_edge"] - case["first_rise"]) // period))

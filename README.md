@@ -123,7 +123,7 @@ out3p/out3n with order3 high.
 | power of the core (power; power3) | at most 7.2 mW | 2.72 mW | | 3.92 mW | | extracted |
 | startup, common modes settled after a 1 us ramp (startup; startup3) | at most 5 us | 1.21 us | 1.33 us, ss_cold | 1.21 us | 1.32 us, ss_cold | extracted |
 | tone after power-up against H(z) or H3(z) (startup_function with tmode and order3 open, on the top; startup3_function) | at most 5 % | 0.36 % | 0.41 %, ff_hot | 0.43 % | 0.48 %, ff_hot | extracted, top for second order |
-| mode_change, periods from the order3 edge until out3 is within 1 % of its settled tone | at most 40 | | | 11 | 11, every corner | extracted |
+| mode_change, periods from the mode lines' change, two rising clk edges after an order3 edge at the pin, to 1 % of out3's settled tone | at most 40 | | | 11 | 11, every corner | extracted |
 | sequencer_power, sequencer and both pull-downs in normal mode at 10 MHz | at most 200 uW | 3.48 uW | | | | kit cells |
 | noise (stretch), 10 kHz to 1 MHz, estimate from .noise | at most 250 uVrms | 198 uVrms | 234 uVrms, ff_hot | | | extracted |
 | offset (reported), output offset before trim | none | | -9.2 to +9.1 mV, mean plus or minus 3 sigma of 8 samples at tt | | | extracted |
@@ -261,7 +261,7 @@ order3 (the sequencer's mode3) from the sequencer instead.
 | vdd, vss | supply | 1.7 to 1.9 V |
 | clk | in | 10 MHz in normal mode, a slow clock in test mode; phase 1 while high, phase 2 while low |
 | inp, inn | in | held differential input at common mode vcm |
-| outp, outn | out | second-order output, valid at the end of phase 2; not specified with order3 high |
+| outp, outn | out | second-order output, valid from 2 ns before the rising clk edge until that edge (the end of phase 2); not valid during phase 1; not specified with order3 high |
 | out3p, out3n | out | third-order output, valid from the end of phase 1 to the end of phase 2; held at vcm with order3 low |
 | order3 | in | third-order mode, high active, with a weak pull-down; may change at any time |
 | vcm | in | common-mode reference, vdd/2, low impedance |
@@ -276,7 +276,7 @@ The rising clk edge ends phase 2. Timing at the pins, relative to that edge:
 |---|---|---|
 | phase 2 falls | 1.2 to 2.0 ns after the edge | |
 | input may change | from 4 ns to 10 ns after the edge, then held for the period | tone steps at 4 ns, sweep at 10 ns, with 1 ns edges through 500 ohm |
-| output valid | from 2 ns before the edge until the input changes | sampled 2 ns before the edge |
+| output valid (outp/outn) | from 2 ns before the rising clk edge until that edge (the end of phase 2); not valid during phase 1 | sampled 2 ns before the edge |
 | mode controls (inside the top) | captured at the falling clk edge and applied in the gap before phase 2; held from that edge until 0.4 ns after it | the sequencer changes them just after a rising edge |
 | tmode | a rise takes effect at the third rising clk edge (two retiming stages), a fall clears the sequencer at once and must come with clk stopped | raised halfway through the low half of a 2.5 MHz test clock cycle |
 | order3 | either edge passes two rising clk edges in the sequencer, then the mode lines move in the gap before the next phase 2; out3 settles within the mode_change row | the core benches raise the core's order3 2 ns after a rising edge, as the sequencer does |

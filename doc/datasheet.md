@@ -49,7 +49,7 @@ and the gain at 100 kHz by -0.007 dB, and gives 67.8 dB at 4 MHz.
 | vdd, vss | supply | 1.7 to 1.9 V |
 | clk | in | 10 MHz in normal mode, a slow clock in test mode; phase 1 while high, phase 2 while low |
 | inp, inn | in | held differential input at common mode vcm |
-| outp, outn | out | second-order output, valid at the end of phase 2; not specified with order3 high |
+| outp, outn | out | second-order output, valid from 2 ns before the rising clk edge until that edge (the end of phase 2); not valid during phase 1; not specified with order3 high |
 | out3p, out3n | out | third-order output, valid from the end of phase 1 to the end of phase 2; at vcm with order3 low |
 | vcm | in | common-mode reference, vdd/2, low impedance |
 | iref | in | 20 uA reference current, sunk by the part |
@@ -69,7 +69,7 @@ ff_cold and ff_hot_low. The README gives the figures at each corner.
 |---|---|
 | phase 2 falls | 1.2 to 2.0 ns after the edge |
 | input may change | from 4 ns to 10 ns after the edge, then held for the whole period |
-| output valid | from 2 ns before the edge until the input changes |
+| output valid (outp/outn) | from 2 ns before the rising clk edge until that edge (the end of phase 2); not valid during phase 1 |
 | tmode | a rise takes effect at the third rising clk edge; a fall clears test mode at once and must come with clk stopped |
 | order3 | either edge passes two rising clk edges, then the mode changes in the gap before the next phase 2 |
 
@@ -99,7 +99,7 @@ Corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 85 C) and f
 | capacitor ratio reading, both integrators | within 1 % of design |
 | supply power at tt, either order | at most 7.2 mW |
 | start-up, either order | at most 5 us |
-| periods from an order3 edge to out3 within 1 % of its settled tone | at most 40 |
+| periods from the mode lines' change, two rising clk edges after an order3 edge at the pin, to 1 % of out3's settled tone | at most 40 |
 | model against transistors, -3 dB frequency | within 2 % |
 | model THD, 4096 samples at 544.43 kHz, either order | at most -60 dB |
 | output noise 10 kHz to 1 MHz (estimate from .noise, stretch) | at most 250 uVrms |
@@ -127,7 +127,7 @@ Corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 85 C) and f
 | third-order THD at 546.875 kHz, 0.8 Vppd at out3 (dB) | extracted | -100.9 | -82.6 | -95.7 | -93.3 |
 | third-order THD at 544.43 kHz, 4096 samples (dB) | model | -98.0 | -106.7 | -95.0 | -99.1 |
 | third-order -3 dB frequency (MHz) | model | 0.9981 | 0.9980 | 0.9979 | 0.9981 |
-| periods from the order3 edge to 1 % of out3's settled tone | extracted | 11 | 11 | 11 | 11 |
+| periods from the mode lines' change, two rising clk edges after an order3 edge at the pin, to 1 % of out3's settled tone | extracted | 11 | 11 | 11 | 11 |
 | third-order start-up after a 1 us ramp (us) | extracted | 1.21 | 1.32 | 1.20 | 1.31 |
 | third-order tone against H3(z) after power-up (%) | extracted | 0.43 | 0.42 | 0.47 | 0.48 |
 
@@ -226,8 +226,9 @@ normal load while the ratios are read.
 
 - The input must be a held sample that steps between 4 and 10 ns after the rising clk
   edge. A continuous-time input must first be sampled.
-- The output is valid at the end of phase 2, so a following stage samples it on the
-  rising clk edge or during phase 1, while the second integrator holds.
+- The output is valid at the end of phase 2, so a following stage samples it at the
+  rising clk edge. During phase 1 INT2 drives the C and F branches, and an output sampled
+  then gives a wrong response.
 - vcm must be vdd/2 from a low impedance (the benches use 50 ohm). The vcm-side switches
   kick the pin by about 33 mV for 0.1 ns at each phase 2 edge, so the pin needs local
   decoupling in the part that integrates the filter.
@@ -236,8 +237,9 @@ normal load while the ratios are read.
   leave it open in operation.
 - Each output is designed for a load of 0.2 pF.
 - order3 has a weak pull-down, so an open pin gives the second-order response. After an
-  order3 edge, out3 settles within the mode_change figure below. The first rise of order3
-  draws the section's bias gate charge from the shared bias lines, so outp carries a
-  disturbance for a few periods; outp is not specified with order3 high.
+  order3 edge, the mode lines move two rising clk edges later, and out3 then settles
+  within the mode_change figure below. The first rise of order3 draws the section's bias
+  gate charge from the shared bias lines, so outp carries a disturbance for a few periods;
+  outp is not specified with order3 high.
 - In third-order mode out3 is valid from the end of phase 1, so a following stage may
   sample it at the falling clk edge or during phase 2.
